@@ -1,0 +1,94 @@
+DAC static transfer and headroom
+
+.include ../cells/bias.spice
+.include ../cells/dac_array.spice
+
+.param rext=338k
+.csparam supply={vdd}
+
+VSUP vdd 0 {vdd}
+RREF ref 0 {rext}
+xbias vdd 0 ref vbp vbpc vbpcmp bias
+xdut vdd 0 vbp vbpc d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 out dac_array
+VOUT out 0 0.15
+
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
+VDB4 db4 0 {vdd}
+VDB3 db3 0 {vdd}
+VDB2 db2 0 {vdd}
+VDB1 db1 0 {vdd}
+VDB0 db0 0 {vdd}
+
+.control
+save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.mid) v(xdut.xb0u0.steer)
++ @n.xdut.xb0u0.xs2.nsg13_lv_pmos[vdss] @n.xdut.xb0u0.xc.nsg13_lv_pmos[vdss]
+
+* CODE SWEEP
+let current = vector(32)
+let code = 0
+while code < 32
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter vd4 dc = b4*supply
+  alter vd3 dc = b3*supply
+  alter vd2 dc = b2*supply
+  alter vd1 dc = b1*supply
+  alter vd0 dc = b0*supply
+  alter vdb4 dc = (1-b4)*supply
+  alter vdb3 dc = (1-b3)*supply
+  alter vdb2 dc = (1-b2)*supply
+  alter vdb1 dc = (1-b1)*supply
+  alter vdb0 dc = (1-b0)*supply
+  op
+  let current[code] = i(vout)
+  destroy
+  let code = code + 1
+end
+
+* LINEARITY
+let lsb = (current[31] - current[0])/31
+let index = vector(32)
+let inl = (current - current[0])/lsb - index
+let dnl = vector(31)
+let k = 1
+while k < 32
+  let dnl[k-1] = (current[k] - current[k-1])/lsb - 1
+  let k = k + 1
+end
+let dnl_lsb = vecmax(abs(dnl))
+let inl_lsb = vecmax(abs(inl))
+let iout_code20_na = current[20]*1e9
+let lsb_na = lsb*1e9
+print dnl_lsb inl_lsb iout_code20_na lsb_na
+
+* HEADROOM AT FULL SCALE
+* Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on. The lower
+* source segment stands for the whole 20 um source, because the two segments share the
+* gate and the drain end sets saturation.
+alter vout dc = 0.35
+alter vd4 dc = supply
+alter vd3 dc = supply
+alter vd2 dc = supply
+alter vd1 dc = supply
+alter vd0 dc = supply
+alter vdb4 dc = 0
+alter vdb3 dc = 0
+alter vdb2 dc = 0
+alter vdb1 dc = 0
+alter vdb0 dc = 0
+op
+let src_margin_mv = (v(xdut.xb0u0.mid) - v(xdut.xb0u0.casc) - abs(@n.xdut.xb0u0.xs2.nsg13_lv_pmos[vdss]))*1e3
+let casc_margin_mv = (v(xdut.xb0u0.casc) - v(xdut.xb0u0.steer) - abs(@n.xdut.xb0u0.xc.nsg13_lv_pmos[vdss]))*1e3
+let sink_margin_mv = (v(vbpc) - @n.xbias.xn2.nsg13_lv_nmos[vdss])*1e3
+let vbpcmp_ua = abs(@n.xbias.xpb.nsg13_lv_pmos[ids])*1e6
+print src_margin_mv casc_margin_mv sink_margin_mv vbpcmp_ua
+.endc
+
+.end

@@ -1,0 +1,111 @@
+Capacitance noise per ramp, an estimate from .noise of the charge path and the comparator
+.include ../cells/bias.spice
+.include ../cells/dac_array.spice
+.include ../cells/comparator.spice
+.include ../cells/switches.spice
+
+.param rext=338k
+.param cp=1p croute=100f
+.param tramp=450n
+.csparam vdd_cs={vdd}
+
+* SUPPLY, BIAS AND REFERENCE
+vdd vdd 0 {vdd}
+rref ref 0 {rext}
+xbias vdd 0 ref vbp_bias vbpc vbpcmp bias
+vgm vbp_bias vbp dc 0 ac 0
+
+* DAC ARRAY AT CODE 20 INTO THE MID-RAMP VOLTAGE
+xdac vdd 0 vbp vbpc vdd 0 vdd 0 0 0 vdd 0 vdd vdd out dac_array
+vout out 0 0.15
+hsense nout 0 vout 1
+
+* COMPARATOR AT ITS TRIP POINT, INPUTS THROUGH THE BENCH'S SOURCE RESISTANCE
+vinp inp_src 0 dc 0.2 pwl(0 0 {tramp} 0.3 {2*tramp} 0.6)
+rinp inp_src inp 1k
+vvref vref_src 0 0.3
+rvref vref_src vref 1k
+cvref vref_src 0 10p
+xcmp vdd 0 inp vref vbpcmp stop stopi comparator
+cstop stop 0 1p
+xwstopi stopi 0 cparasitic c=10f
+
+* NOISE ANALYSIS INPUT (ngspice wants an AC value on it)
+vnoise nin 0 dc 0 ac 1
+rnoise nin 0 1k
+
+* PHASE-1 RAMP NODE REPLICA: its capacitance sets the slope and the kT/C and comparator terms
+rref2 ref2 0 {rext}
+xbias2 vdd 0 ref2 vbp2 vbpc2 vbpcmp2 bias
+xdac2 vdd 0 vbp2 vbpc2 vdd 0 vdd 0 0 0 vdd 0 vdd vdd ramp2 dac_array
+xsw2 vdd 0 ramp2 reftop2 cx2 dumtop2 0 vdd 0 switches
+xcmp2 vdd 0 ramp2 vref vbpcmp2 stop2 stopi2 comparator
+xwramp2 ramp2 0 cparasitic c=20f
+cstop2 stop2 0 1p
+xwstopi2 stopi2 0 cparasitic c=10f
+ccp2 ramp2 0 {cp}
+crref2 reftop2 0 {croute}
+crcx2 cx2 0 {croute}
+crdum2 dumtop2 0 {croute}
+vramp2 ramp2 0 dc 0.15 ac 1
+
+.control
+* Values cross from one analysis's plot to the next as control variables.
+
+* RAMP SLOPE OF PHASE 1 AT THIS CORNER
+alter vinp dc = 0.2
+op
+let idac = i(vout)
+print idac
+set idac = "$&idac"
+ac lin 1 1meg 1meg
+let cphase1 = mag(i(vramp2))/(2*pi*1e6)
+let t1 = cphase1*0.3/$idac
+let vmid = vdd_cs/2
+print cphase1 t1
+set t1 = "$&t1"
+set vmid = "$&vmid"
+
+* GM OF THE ARRAY FROM VBP
+alter vgm ac = 1
+alter vramp2 ac = 0
+ac lin 1 1k 1k
+let gm_array = mag(i(vout))
+alter vgm ac = 0
+print gm_array
+
+* CHARGE PATH NOISE (A^2/Hz at OUT) AND VBP NOISE (V^2/Hz)
+set sqrnoise
+noise v(nout) vnoise dec 50 10k 10g
+setplot previous
+wrdata charge_noise.txt onoise_spectrum
+noise v(vbp) vnoise dec 50 10k 10g
+setplot previous
+wrdata vbp_noise.txt onoise_spectrum
+
+* COMPARATOR TRIP VOLTAGE
+dc vinp 0.15 0.45 50u
+meas dc trip_v when v(stop)=$vmid rise=1
+let trip_offset_mv = (trip_v - 0.3)*1e3
+print trip_offset_mv
+set trip = "$&trip_v"
+
+* COMPARATOR INPUT-REFERRED NOISE AT THE TRIP POINT
+alter vinp dc = $trip
+alter vinp ac = 1
+noise v(xcmp.out1) vinp dec 50 10k 10g
+setplot previous
+wrdata comparator_noise.txt inoise_spectrum
+
+* DECISION TIME AT THE PHASE-1 SLOPE
+let tend = 1.2*$t1
+set tend = "$&tend"
+alterparam tramp = $t1
+reset
+tran 0.1n $tend
+meas tran t_cross when v(inp)=$trip rise=1
+meas tran t_decide when v(xcmp.out2)=$vmid rise=1
+let tr_ns = (t_decide - t_cross)*1e9
+print tr_ns
+.endc
+.end

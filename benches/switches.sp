@@ -1,0 +1,154 @@
+switches: on-resistance, far-net balance, injected charge; dac_drive stop delay
+.include ../cells/switches.spice
+.include ../cells/dac_drive.spice
+
+.param redge=1k
+
+vdd vdd 0 {vdd}
+
+* ON-RESISTANCE
+* 1 mV across the selected path at 0.3 V, and across the reset path at 0 V
+vron vron 0 0.3
+vfar vfar 0 0.299
+vrst0 vrst0 0 1m
+xron0 vdd 0 vron ron0r ron0x dumtop0 0 0 0 switches
+vdum0 dumtop0 vfar 0
+xron1 vdd 0 vron reftop1 ron1x ron1d 0 vdd 0 switches
+vref1 reftop1 vfar 0
+xron2 vdd 0 vron ron2r cx2 ron2d 0 0 vdd switches
+vcx2 cx2 vfar 0
+xronr vdd 0 vrst0 ronrr ronrx ronrd vdd 0 0 switches
+
+* FAR-NET CAPACITANCE
+* Each select state alone with RAMP at 0.15 V and no load on the far pins, beside a copy of Cref
+vac vac 0 dc 0.15 ac 1
+vac0 vac0 vac 0
+xac0 vdd 0 vac0 ac0r ac0x ac0d 0 0 0 switches
+vac1 vac1 vac 0
+xac1 vdd 0 vac1 ac1r ac1x ac1d 0 vdd 0 switches
+vac2 vac2 vac 0
+xac2 vdd 0 vac2 ac2r ac2x ac2d 0 0 vdd switches
+vacc vacc vac 0
+xcref vacc 0 cap_cmim w=18.2u l=18.2u
+
+* RESET RELEASE IN EACH PHASE
+* RAMP floats on Cp after RST falls, and its step times the total load is the injected charge
+vrst rstsrc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0
++ 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0 600n 0 600.2n {vdd})
+vselr selrsrc 0 pwl(0 0 250n 0 250.2n {vdd} 450n {vdd} 450.2n 0)
+vselx selxsrc 0 pwl(0 0 470n 0 470.2n {vdd} 650n {vdd} 650.2n 0)
+rrst rstsrc rst {redge}
+rselr selrsrc selr {redge}
+rselx selxsrc selx {redge}
+xtr vdd 0 ramp reftop cx dumtop rst selr selx switches
+cpramp ramp 0 1p
+cxmems cx 0 500f
+
+* SELECT CHANGE
+* RAMP is held at 0 V with RST low, and the charge through the meter is what a select change injects
+vselq selqsrc 0 pwl(0 0 700n 0 700.2n {vdd} 800n {vdd} 800.2n 0)
+rselq selqsrc selq {redge}
+vmeter rampq 0 0
+xq vdd 0 rampq reftopq cxq dumtopq 0 selq 0 switches
+
+* DAC DRIVE
+* All bits set, steering gates of 0.5 fF a unit as the load, STOPI with a comparator-like edge
+vddd vddd 0 {vdd}
+vstart startsrc 0 pwl(0 0 100n 0 100.2n {vdd})
+vstop stopsrc 0 pwl(0 0 200n 0 200.3n {vdd} 300n {vdd} 300.3n 0)
+rstart startsrc start {redge}
+rstop stopsrc stopi {redge}
+xdrv vddd 0 vddd vddd vddd vddd vddd start stopi d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 dac_drive
+xld4 d4 0 cparasitic c=8f
+xldb4 db4 0 cparasitic c=8f
+xld3 d3 0 cparasitic c=4f
+xldb3 db3 0 cparasitic c=4f
+xld2 d2 0 cparasitic c=2f
+xldb2 db2 0 cparasitic c=2f
+xld1 d1 0 cparasitic c=1f
+xldb1 db1 0 cparasitic c=1f
+xld0 d0 0 cparasitic c=0.5f
+xldb0 db0 0 cparasitic c=0.5f
+
+.control
+save vdd ramp i(vmeter) i(vddd) stopi start d4 db4 d3 db3 d2 db2 d1 db1 d0 db0
+save i(vdum0) i(vref1) i(vcx2) i(vrst0) i(vac0) i(vac1) i(vac2) i(vacc)
+
+* on-resistance
+op
+let half = 0.5*v(vdd)
+set half = $&half
+let ron_dum = 1m/abs(i(vdum0))
+let ron_ref = 1m/abs(i(vref1))
+let ron_cx = 1m/abs(i(vcx2))
+let ron_reset = 1m/abs(i(vrst0))
+let ron_select = ron_dum gt ron_ref ? ron_dum : ron_ref
+let ron_select = ron_select gt ron_cx ? ron_select : ron_cx
+let ron_ohm = ron_select gt ron_reset ? ron_select : ron_reset
+print ron_dum ron_ref ron_cx ron_reset ron_ohm
+
+* far-net balance at 1 MHz
+ac lin 1 1meg 1meg
+let cphase0 = abs(imag(i(vac0)))/(2*pi*1meg)
+let cphase1 = abs(imag(i(vac1)))/(2*pi*1meg)
+let cphase2 = abs(imag(i(vac2)))/(2*pi*1meg)
+let cref = abs(imag(i(vacc)))/(2*pi*1meg)
+let far1 = cphase1 - cref
+let far_high = cphase0 gt far1 ? cphase0 : far1
+let far_high = far_high gt cphase2 ? far_high : cphase2
+let far_low = cphase0 lt far1 ? cphase0 : far1
+let far_low = far_low lt cphase2 ? far_low : cphase2
+let cref_ff = 1e15*cref
+let c_ramp_ff = 1e15*cphase0
+let far_mismatch_ff = 1e15*(far_high - far_low)
+print cref_ff c_ramp_ff far_mismatch_ff
+let load0 = @cpramp[capacitance] + cphase0
+let load1 = @cpramp[capacitance] + cphase1
+let load2 = @cpramp[capacitance] + @cxmems[capacitance] + cphase2
+set load0 = $&load0
+set load1 = $&load1
+set load2 = $&load2
+
+* injected charge
+tran 0.5n 850n
+meas tran v0 find v(ramp) at=99n
+meas tran v0r find v(ramp) at=102n
+meas tran v1 find v(ramp) at=299n
+meas tran v1r find v(ramp) at=302n
+meas tran v2 find v(ramp) at=499n
+meas tran v2r find v(ramp) at=502n
+meas tran qsel_on integ i(vmeter) from=690n to=790n
+meas tran qsel_off integ i(vmeter) from=790n to=849n
+let q_rst0_fc = 1e15*(v0r - v0)*$load0
+let q_rst1_fc = 1e15*(v1r - v1)*$load1
+let q_rst2_fc = 1e15*(v2r - v2)*$load2
+let q_sel_on_fc = 1e15*qsel_on
+let q_sel_off_fc = 1e15*qsel_off
+print q_rst0_fc q_rst1_fc q_rst2_fc q_sel_on_fc q_sel_off_fc
+
+* drive timing
+meas tran tstop when v(stopi)=$half rise=1
+meas tran tstart when v(start)=$half rise=1
+let stop_delay = 0
+let overlap_stop = 1
+let overlap_start = 1
+foreach bit 0 1 2 3 4
+  meas tran dfall when v(d$bit)=$half fall=1
+  meas tran dbrise when v(db$bit)=$half rise=1
+  meas tran drise when v(d$bit)=$half rise=1
+  meas tran dbfall when v(db$bit)=$half fall=1
+  let delay = dfall - tstop
+  let stop_delay = delay gt stop_delay ? delay : stop_delay
+  let overlap = dbrise - dfall
+  let overlap_stop = overlap lt overlap_stop ? overlap : overlap_stop
+  let overlap = drise - dbfall
+  let overlap_start = overlap lt overlap_start ? overlap : overlap_start
+end
+meas tran idrive avg i(vddd) from=600n to=850n
+let stop_delay_ns = 1e9*stop_delay
+let overlap_stop_ps = 1e12*overlap_stop
+let overlap_start_ps = 1e12*overlap_start
+let drive_idle_na = -1e9*idrive
+print stop_delay_ns overlap_stop_ps overlap_start_ps drive_idle_na
+.endc
+.end

@@ -1,0 +1,49 @@
+"""Recovered dC and its error from a front-end run's edges."""
+
+import os
+import sys
+
+from capmeter.recover import Edges, RecordError, recover
+from capmeter.runlog import RunLogError, run_figures
+
+EDGES = [f"{edge}_rise{k}" for k in range(3) for edge in ("start", "stop")]
+NEEDED = EDGES + [f"stop_at_start{k}" for k in range(3)] + [
+    "cref_f", "cx_f", "idd_ua", "c_phase0_ff", "c_phase1_ff", "c_phase2_ff"]
+
+
+def evaluate(figures, vdd):
+    high = [k for k in range(3) if figures[f"stop_at_start{k}"] > vdd / 2]
+    if high:
+        raise RecordError(f"STOP is high at the START of phase {high}")
+    edges = [Edges(k, figures[f"start_rise{k}"], figures[f"stop_rise{k}"]) for k in range(3)]
+    cref = figures["cref_f"]
+    result = recover(edges, cref)
+    true_dc = figures["cx_f"] - cref
+    cref_ff = cref * 1e15
+    return {
+        "t0_ns": result.t0 * 1e9,
+        "t1_ns": result.t1 * 1e9,
+        "t2_ns": result.t2 * 1e9,
+        "cref_ff": cref_ff,
+        "dc_ff": result.dc * 1e15,
+        "dc_true_ff": true_dc * 1e15,
+        "dc_error_ff": (result.dc - true_dc) * 1e15,
+        "far_reftop_ff": figures["c_phase1_ff"] - figures["c_phase0_ff"] - cref_ff,
+        "far_cx_ff": figures["c_phase2_ff"] - figures["c_phase0_ff"] - figures["cx_f"] * 1e15,
+    }
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        results = evaluate(run_figures(NEEDED), vdd)
+    except (KeyError, ValueError, RunLogError, RecordError) as error:
+        print(f"frontend: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

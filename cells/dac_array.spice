@@ -1,0 +1,57 @@
+.subckt dac_unit VDD VSS VBP VBPC D DB OUT
+XS1 mid VBP VDD VDD sg13_lv_pmos w=0.6u l=10u    ; upper half of a 20 um source, W at the matching floor
+XS2 casc VBP mid VDD sg13_lv_pmos w=0.6u l=10u   ; lower half, Vov about 0.18 V at 50 nA
+XC steer VBPC casc VDD sg13_lv_pmos w=0.6u l=1u  ; cascode in weak inversion, VDsat about 0.11 V
+XO OUT DB steer VDD sg13_lv_pmos w=1u l=0.2u     ; wide and short for a low VSG at the steering node
+XD VSS D steer VDD sg13_lv_pmos w=1u l=0.2u      ; equal to XO so the steering node holds when the bit flips
+.ends dac_unit
+
+.subckt dac_array VDD VSS VBP VBPC D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 OUT
+
+* EDGE DUMMIES
+XEDGE0 VDD VSS VDD VDD VDD VDD VSS dac_unit
+
+* BIT 4
+XB4U0 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U1 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U2 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U3 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U4 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U5 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U6 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U7 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U8 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U9 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U10 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U11 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U12 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U13 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U14 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+XB4U15 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
+
+* BIT 3
+XB3U0 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U1 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U2 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U3 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U4 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U5 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U6 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+XB3U7 VDD VSS VBP VBPC D3 DB3 OUT dac_unit
+
+* BIT 2
+XB2U0 VDD VSS VBP VBPC D2 DB2 OUT dac_unit
+XB2U1 VDD VSS VBP VBPC D2 DB2 OUT dac_unit
+XB2U2 VDD VSS VBP VBPC D2 DB2 OUT dac_unit
+XB2U3 VDD VSS VBP VBPC D2 DB2 OUT dac_unit
+
+* BIT 1
+XB1U0 VDD VSS VBP VBPC D1 DB1 OUT dac_unit
+XB1U1 VDD VSS VBP VBPC D1 DB1 OUT dac_unit
+
+* BIT 0
+XB0U0 VDD VSS VBP VBPC D0 DB0 OUT dac_unit
+
+* EDGE DUMMIES
+XEDGE1 VDD VSS VDD VDD VDD VDD VSS dac_unit
+.ends dac_array

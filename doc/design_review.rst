@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with
+concrete failing cases worked through it. A second reading of the plan and the
+specification added the cases S1 and S2. Each finding below changed the plan or
+the benches; no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A comparator with 20 ns decision time changes its delay by 3.7 ns between
+       0.6 and 1.0 V/us; held to a 1.5 ns change its noise band is 72 MHz and the
+       comparator alone gives 1.36 fF.
+     - blocking
+     - Decision time t_r at most 10 ns at 0.67 V/us, delay change at most 2 ns,
+       input noise at most 19 nV/rtHz. The noise bench measures t_r at each
+       corner's phase-1 slope and integrates S_v over 1/(1.5 t_r).
+     - ``cmpdelay`` (``cmp_delay_change``), ``noise`` (``noise``, term
+       ``comparator_ff`` with ``tr_ns``)
+   * - R2
+     - VBP's RC filter holds kT/C_f below 1/T, shifting every unit's current for
+       a whole ramp: 0.68 fF with 2 pF, 1.2 fF with 0.67 pF.
+     - serious
+     - C_f of at least 10 pF referred to VDD, tau about 5 us. The noise bench runs
+       .noise with the filter in place and integrates the exact ramp window
+       sin^2(pi f T)/(pi f)^2 from 10 kHz with T the corner's own t1.
+     - ``noise`` (``noise``, term ``filter_ff``)
+   * - R3
+     - Capacitance seen in one phase only (the on select gate, the far-side reset
+       gate and the far net's wire) reads as dC: 10 fF extra gives 4.5 fF of error
+       at ff_hot.
+     - serious
+     - A third, identical select path to DUMTOP is closed in phase 0. REFTOP, CX
+       and DUMTOP carry equal wire loads. Budget: far nets equal within 0.3 fF.
+     - ``frontend`` (``function_tt``, ``dc_error``; prints ``far_reftop_ff`` and
+       ``far_cx_ff``), ``switches`` (``far_mismatch_ff``)
+   * - R4
+     - A measurement started 5 us after power-up sees VBP move 9 mV between the
+       Cref and Cx ramps, 130 fF of dC error.
+     - serious
+     - The sequencer raises READY 1024 cycles after reset and ignores GO before
+       it. The bias settles within 50 us. C_f is referred to VDD so the units
+       start off.
+     - ``startup`` (``bias_startup``). The warm-up is covered once the sequencer
+       exists.
+   * - R5
+     - With VBPC's sink cascoded and fed from the cascoded branch, zero current is
+       a valid bias state, left only through leakage.
+     - serious
+     - VBPC's sink is fed from an uncascoded copy of REF. Start-up from a supply
+       ramp with no operating point.
+     - ``startup`` (``bias_startup``, uic, every corner)
+   * - R6
+     - With RAMP on the inverting input STOP reads high below the threshold, the
+       drive logic dumps every bit and no ramp starts.
+     - blocking as read
+     - RAMP is the non-inverting input. STOP is high while RAMP is above VREF and
+       must be low at every START.
+     - ``frontend`` fails its run when STOP is high at a START
+       (``stop_at_start0..2``)
+   * - R7
+     - A 64-cycle timeout is shorter than t1 at code 1.
+     - minor
+     - 256 cycles (25.6 us).
+     - Covered once the sequencer exists (its bench).
+   * - R8
+     - A 0.25 um wide unit at L = 10 um has 2.1% current mismatch.
+     - minor
+     - Unit width at least 0.6 um, two devices in series for a longer channel.
+     - ``dac`` (``dnl``, ``inl``, 20 samples at every corner)
+   * - R9
+     - A tail biased at the DAC unit's overdrive is in triode at ss_cold and its
+       current follows the input.
+     - minor
+     - Tail biased at low overdrive. VSD at least VDsat + 50 mV at ss_cold with
+       the inputs at 0.3 V.
+     - ``cmpdelay`` prints ``tail_margin_mv`` at every corner
+   * - R10
+     - DAC headroom was to be checked at OUT, but the limiting node is the
+       steering switch's source.
+     - minor
+     - Source and cascode margins checked at the steering switch's source with
+       OUT at 0.35 V.
+     - ``dac`` prints ``src_margin_mv`` and ``casc_margin_mv`` at every corner
+   * - R11
+     - The measurement takes 3.5 us at tt, not under 3 us.
+     - minor
+     - Corrected.
+     - ``frontend`` deck length
+   * - S1
+     - The pad and routing to the MEMS electrode sit beyond the select switch, so
+       they load CX in phase 2 only. 100 fF there reads as +100 fF of dC, and no
+       bench showed it because Cp was placed on RAMP alone.
+     - blocking
+     - REFTOP and DUMTOP are pins beside CX, so dummy routing matched to the MEMS
+       routing is placed on them. The front-end bench puts 100 fF of routing on
+       each of the three nets.
+     - ``frontend`` (``function_tt``, ``dc_error``; ``croute`` in the deck)
+   * - S2
+     - Timing the comparator from VREF lets a systematic offset add a
+       slope-dependent 1/slope term: 3 mV above VREF adds 4.5 ns to t_r, which
+       flatters the noise estimate, and 3 mV below hides 2 ns of delay change.
+     - serious
+     - The cmpdelay and noise benches find the comparator's own DC trip voltage at
+       the corner and time from the input crossing it.
+     - ``cmpdelay`` and ``noise`` print ``trip_offset_mv``

@@ -1,0 +1,62 @@
+import pytest
+
+from capmeter.frontend_post import NEEDED, evaluate
+from capmeter.recover import RecordError
+from capmeter.runlog import RunLogError, read_figures, run_figures
+
+LOG = """
+No. of Data Rows : 1
+start_rise0         =  1.002000e-06
+idd_ua = 2.7000000000e+01
+weird line = = 3
+"""
+
+
+def test_reads_name_equals_number():
+    figures = read_figures(LOG)
+    assert figures["start_rise0"] == pytest.approx(1.002e-6)
+    assert figures["idd_ua"] == 27.0
+    assert "weird" not in figures
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(RunLogError, match="missing"):
+        run_figures(["idd_ua"], tmp_path)
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    with pytest.raises(RunLogError, match="lacks stop_rise0"):
+        run_figures(["idd_ua", "stop_rise0"], tmp_path)
+
+
+def frontend_figures(stop_high=0.0):
+    figures = {name: 0.0 for name in NEEDED}
+    for k, crossing in enumerate((300e-9, 450e-9, 465e-9)):
+        figures[f"start_rise{k}"] = 1e-6 + 3e-6 * k
+        figures[f"stop_rise{k}"] = 1e-6 + 3e-6 * k + crossing
+    figures["stop_at_start1"] = stop_high
+    figures.update(cref_f=500e-15, cx_f=550e-15, c_phase0_ff=1150.0, c_phase1_ff=1650.2, c_phase2_ff=1699.9)
+    return figures
+
+
+def test_frontend_error_is_recovered_less_true():
+    results = evaluate(frontend_figures(), 1.2)
+    assert results["dc_ff"] == pytest.approx(50.0)
+    assert results["dc_true_ff"] == pytest.approx(50.0)
+    assert results["dc_error_ff"] == pytest.approx(0.0, abs=1e-9)
+    assert results["far_reftop_ff"] == pytest.approx(0.2)
+    assert results["far_cx_ff"] == pytest.approx(-0.1)
+
+
+def test_frontend_error_keeps_its_sign():
+    figures = frontend_figures()
+    figures["cx_f"] = 560e-15
+    assert evaluate(figures, 1.2)["dc_error_ff"] == pytest.approx(-10.0)
+    figures["cx_f"] = 540e-15
+    assert evaluate(figures, 1.2)["dc_error_ff"] == pytest.approx(10.0)
+
+
+def test_stop_high_at_start_fails():
+    with pytest.raises(RecordError, match="STOP is high"):
+        evaluate(frontend_figures(stop_high=1.1), 1.2)
