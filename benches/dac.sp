@@ -48,25 +48,15 @@ while code < 32
   alter vdb0 dc = (1-b0)*supply
   op
   let current[code] = i(vout)
+  let code_na = i(vout)*1e9
+  echo "dac_code$&code = $&code_na"
   destroy
   let code = code + 1
 end
 
-* LINEARITY
-let lsb = (current[31] - current[0])/31
-let index = vector(32)
-let inl = (current - current[0])/lsb - index
-let dnl = vector(31)
-let k = 1
-while k < 32
-  let dnl[k-1] = (current[k] - current[k-1])/lsb - 1
-  let k = k + 1
-end
-let dnl_lsb = vecmax(abs(dnl))
-let inl_lsb = vecmax(abs(inl))
+* CODE 20
 let iout_code20_na = current[20]*1e9
-let lsb_na = lsb*1e9
-print dnl_lsb inl_lsb iout_code20_na lsb_na
+print iout_code20_na
 
 * HEADROOM AT FULL SCALE
 * Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on. The lower

@@ -1,0 +1,47 @@
+"""DNL and INL of the DAC's static transfer against its end-point line."""
+
+import sys
+
+import numpy as np
+
+from capmeter.runlog import RunLogError, run_figures
+
+CODES = 32
+
+
+class TransferError(ValueError):
+    pass
+
+
+def linearity(currents):
+    """Largest |DNL| and |INL| in LSB, the LSB taken from the end points."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
+        raise TransferError(f"expected {CODES} finite currents, got {currents.shape}")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise TransferError("the transfer does not rise from code 0 to code 31")
+    inl = (currents - currents[0]) / lsb - np.arange(CODES)
+    dnl = np.diff(currents) / lsb - 1
+    return {
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "lsb_na": lsb,
+    }
+
+
+def main():
+    names = [f"dac_code{code}" for code in range(CODES)]
+    try:
+        figures = run_figures(names)
+        results = linearity([figures[name] for name in names])
+    except (RunLogError, TransferError) as error:
+        print(f"dac: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
