@@ -4,7 +4,7 @@ import os
 import sys
 
 from capmeter.recover import Edges, RecordError, recover
-from capmeter.runlog import RunLogError, run_figures
+from capmeter.runlog import report, run_figures
 
 EDGES = [f"{edge}_rise{k}" for k in range(3) for edge in ("start", "stop")]
 NEEDED = EDGES + [f"stop_at_start{k}" for k in range(3)] + [
@@ -34,15 +34,7 @@ def evaluate(figures, vdd):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        results = evaluate(run_figures(NEEDED), vdd)
-    except (KeyError, ValueError, RunLogError, RecordError) as error:
-        print(f"frontend: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("frontend", lambda: evaluate(run_figures(NEEDED), float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from capmeter.runlog import RunLogError, run_figures
+from capmeter.runlog import report, run_figures
 
 CODES = 32
 
@@ -32,15 +32,7 @@ def linearity(currents):
 
 def main():
     names = [f"dac_code{code}" for code in range(CODES)]
-    try:
-        figures = run_figures(names)
-        results = linearity([figures[name] for name in names])
-    except (RunLogError, TransferError) as error:
-        print(f"dac: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("dac", lambda: linearity([run_figures(names)[name] for name in names]), ".6g")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capmeter.runlog import RunLogError, run_figures
+from capmeter.runlog import report, run_figures
 
 BOLTZMANN = 1.380649e-23
 THRESHOLD = 0.3
@@ -84,22 +84,13 @@ def estimate(figures, charge, vbp, comparator, temp_c):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = run_figures(NEEDED, folder)
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-        terms = estimate(
-            figures,
-            read_spectrum(folder / "charge_noise.txt"),
-            read_spectrum(folder / "vbp_noise.txt"),
-            read_spectrum(folder / "comparator_noise.txt"),
-            temp_c,
-        )
-    except (KeyError, ValueError, RunLogError, SpectrumError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in terms.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("noise", lambda: estimate(
+        run_figures(NEEDED, folder),
+        read_spectrum(folder / "charge_noise.txt"),
+        read_spectrum(folder / "vbp_noise.txt"),
+        read_spectrum(folder / "comparator_noise.txt"),
+        float(os.environ["SIGNOFF_TEMP"]),
+    ))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
@@ -34,3 +35,15 @@ def run_figures(names, folder=None):
     if missing:
         raise RunLogError(f"{log} lacks {', '.join(missing)}")
     return figures
+
+
+def report(bench, compute, spec=".4f"):
+    """Print compute()'s figures as 'name = number'; a missing or bad input exits 1."""
+    try:
+        figures = compute()
+    except (KeyError, ValueError, RuntimeError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:{spec}}")
+    return 0

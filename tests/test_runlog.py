@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from capmeter.frontend_post import NEEDED, evaluate
@@ -60,3 +62,27 @@ def test_frontend_error_keeps_its_sign():
 def test_stop_high_at_start_fails():
     with pytest.raises(RecordError, match="STOP is high"):
         evaluate(frontend_figures(stop_high=1.1), 1.2)
+
+
+def test_frontend_post_reads_a_run_log(tmp_path, monkeypatch, capsys):
+    from capmeter import frontend_post
+
+    text = "\n".join(f"{name} = {value!r}" for name, value in frontend_figures().items())
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert frontend_post.main() == 0
+    out = capsys.readouterr().out
+    assert "dc_ff = 50.0000" in out
+    assert re.search(r"^dc_error_ff = -?0\.0000$", out, re.M)
+
+
+def test_frontend_post_fails_without_its_inputs(tmp_path, monkeypatch):
+    from capmeter import frontend_post
+
+    (tmp_path / "run.log").write_text("start_rise0 = 1e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert frontend_post.main() == 1
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert frontend_post.main() == 1

@@ -116,8 +116,9 @@ The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff
 
 `.ci/run` installs what it uses and calls `make sizing` and `make check`.
 
-One front-end run (three ramps and the phase capacitances) takes 69 s of CPU on one thread at tt.
+One front-end run (three ramps and the phase capacitances) takes 69 s of CPU on one thread at tt, and `make` runs the three steps side by side in 68 s.
 A whole `signoff run signoff/capmeter.toml` took 2 min 43 s on 8 cores (18.5 min of CPU), the planted fault included.
+The whole of `.ci/run` on a clean clone (packages, sizing, pytest and sign-off) took 3 min 11 s on 8 cores, 21.7 min of CPU.
 
 ## Layout of the repository
 
