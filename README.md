@@ -63,7 +63,7 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 All figures come from `signoff run signoff/capmeter.toml` on the schematic with estimated wire loads.
 No block is drawn yet, so no figure is from an extracted layout, and no model exists yet.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
-The mismatch rows run 20 fixed-seed samples at tt.
+The mismatch rows run 20 fixed-seed samples at tt; `make dac-corners` runs them at ss_cold too (worst DNL 0.129, INL 0.078 LSB, schematic), outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -110,6 +110,7 @@ The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff
 | Command | What it does |
 |---|---|
 | `make` | the front end at tt for the three MEMS steps; prints t0, t1, t2 and the recovered dC against the true value |
+| `make dac-corners` | the dac bench's 20 mismatch samples at ss_cold and ff_hot |
 | `make sizing` | builds the gm/ID tables into build/gmid and runs the sizing scripts, which print the sizes in the cells |
 | `make test` | pytest on the measurement code and the netlists |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
