@@ -28,7 +28,6 @@ save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_
 + @n.xdut.xb0u0.xs2.nsg13_lv_pmos[vdss] @n.xdut.xb0u0.xc.nsg13_lv_pmos[vdss]
 
 * CODE SWEEP
-let current = vector(32)
 let code = 0
 while code < 32
   let b4 = floor(code/16)
@@ -47,16 +46,11 @@ while code < 32
   alter vdb1 dc = (1-b1)*supply
   alter vdb0 dc = (1-b0)*supply
   op
-  let current[code] = i(vout)
   let code_na = i(vout)*1e9
   echo "dac_code$&code = $&code_na"
   destroy
   let code = code + 1
 end
-
-* CODE 20
-let iout_code20_na = current[20]*1e9
-print iout_code20_na
 
 * HEADROOM AT FULL SCALE
 * Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on. The lower

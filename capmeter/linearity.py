@@ -14,7 +14,7 @@ class TransferError(ValueError):
 
 
 def linearity(currents):
-    """Largest |DNL| and |INL| in LSB, the LSB taken from the end points."""
+    """Largest |DNL| and |INL| in LSB, the LSB taken from the end points, and the code-20 current."""
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
         raise TransferError(f"expected {CODES} finite currents, got {currents.shape}")
@@ -27,6 +27,7 @@ def linearity(currents):
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
         "lsb_na": lsb,
+        "iout_code20_na": float(currents[20]),
     }
 
 
