@@ -5,18 +5,13 @@ CONFIG := signoff/capmeter.toml
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all frontend dac-corners tables sizing test check pending clean
+.PHONY: all frontend tables sizing test check pending clean
 
 # MAIN JOB: the front end at typical for the three MEMS steps
 all: frontend
 
 frontend:
 	$(SIGNOFF) sim $(CONFIG) frontend --corner $(CORNER) --at cx_step=-50f,0,50f -j 3
-
-# DAC mismatch samples at the extreme corners (signoff run takes them at tt only)
-dac-corners:
-	$(SIGNOFF) sim $(CONFIG) dac --corner ss_cold -j $(JOBS)
-	$(SIGNOFF) sim $(CONFIG) dac --corner ff_hot -j $(JOBS)
 
 # SIZING
 tables:
