@@ -5,7 +5,7 @@ CONFIG := signoff/capmeter.toml
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all frontend tables sizing test check pending clean
+.PHONY: all frontend tables sizing layout test check pending clean
 
 # MAIN JOB: the front end at typical for the three MEMS steps
 all: frontend
@@ -23,6 +23,10 @@ sizing: tables
 	$(PYTHON) sizing/comparator.py
 	$(PYTHON) sizing/inverter_delay.py
 	$(PYTHON) sizing/switches.py
+
+# LAYOUT (build/gds, never committed)
+layout:
+	$(PYTHON) layout/dac_array.py
 
 # CHECKS
 test:
