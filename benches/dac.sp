@@ -12,6 +12,19 @@ xbias vdd 0 ref vbp vbpc vbpcmp bias
 xdut vdd 0 vbp vbpc d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 out dac_array
 VOUT out 0 0.15
 
+* VDSAT REPLICA
+* A schematic copy of one unit, on the same gate lines with its output at 0.35 V and every
+* steering gate on, gives VDsat. Extracted devices are renumbered, so no @ probe can reach
+* the array's own devices; its node voltages stay readable.
+.subckt dac_unit_replica VDD VBP VBPC OUT
+XS1 mid VBP VDD VDD sg13_lv_pmos w=0.6u l=10u
+XS2 casc VBP mid VDD sg13_lv_pmos w=0.6u l=10u
+XC steer VBPC casc VDD sg13_lv_pmos w=0.6u l=1u
+XO OUT 0 steer VDD sg13_lv_pmos w=1u l=0.2u
+.ends dac_unit_replica
+xreplica vdd vbp vbpc outr dac_unit_replica
+VOUTR outr 0 0.35
+
 VD4 d4 0 0
 VD3 d3 0 0
 VD2 d2 0 0
@@ -25,7 +38,7 @@ VDB0 db0 0 {vdd}
 
 .control
 save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.mid) v(xdut.xb0u0.steer)
-+ @n.xdut.xb0u0.xs2.nsg13_lv_pmos[vdss] @n.xdut.xb0u0.xc.nsg13_lv_pmos[vdss]
++ @n.xreplica.xs2.nsg13_lv_pmos[vdss] @n.xreplica.xc.nsg13_lv_pmos[vdss]
 
 * CODE SWEEP
 let code = 0
@@ -53,9 +66,9 @@ while code < 32
 end
 
 * HEADROOM AT FULL SCALE
-* Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on. The lower
-* source segment stands for the whole 20 um source, because the two segments share the
-* gate and the drain end sets saturation.
+* Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on, against the
+* replica's VDsat. The lower source segment stands for the whole 20 um source, because the
+* two segments share the gate and the drain end sets saturation.
 alter vout dc = 0.35
 alter vd4 dc = supply
 alter vd3 dc = supply
@@ -68,8 +81,8 @@ alter vdb2 dc = 0
 alter vdb1 dc = 0
 alter vdb0 dc = 0
 op
-let src_margin_mv = (v(xdut.xb0u0.mid) - v(xdut.xb0u0.casc) - abs(@n.xdut.xb0u0.xs2.nsg13_lv_pmos[vdss]))*1e3
-let casc_margin_mv = (v(xdut.xb0u0.casc) - v(xdut.xb0u0.steer) - abs(@n.xdut.xb0u0.xc.nsg13_lv_pmos[vdss]))*1e3
+let src_margin_mv = (v(xdut.xb0u0.mid) - v(xdut.xb0u0.casc) - abs(@n.xreplica.xs2.nsg13_lv_pmos[vdss]))*1e3
+let casc_margin_mv = (v(xdut.xb0u0.casc) - v(xdut.xb0u0.steer) - abs(@n.xreplica.xc.nsg13_lv_pmos[vdss]))*1e3
 let sink_margin_mv = (v(vbpc) - @n.xbias.xn2.nsg13_lv_nmos[vdss])*1e3
 let vbpcmp_ua = abs(@n.xbias.xpb.nsg13_lv_pmos[ids])*1e6
 print src_margin_mv casc_margin_mv sink_margin_mv vbpcmp_ua

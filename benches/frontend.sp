@@ -59,17 +59,8 @@ crref reftop 0 {croute}
 crdum dumtop 0 {croute}
 cstop stop 0 1p
 
-* CREF AT THIS CORNER: a copy of the switches' cap_cmim, charged by a voltage ramp
-vcopy copy_top 0 pwl(0 0 {tstop} 0.3)
-xcopy copy_top 0 cap_cmim w=18.2u l=18.2u
-
-* FAR-NET CAPACITANCE PROBE (AC only)
-iprobe 0 ramp dc 0 ac 1
-rprobe ramp probe_dc 10g
-vprobe probe_dc 0 0.15
-
 .control
-save v(ramp) v(start) v(stop) i(vdd) i(vcopy)
+save v(ramp) v(start) v(stop) i(vdd)
 tran 0.5n $&tstop_cs
 
 * EDGES
@@ -85,30 +76,15 @@ meas tran stop_at_start1 find v(stop) at=$&start_rise1
 meas tran stop_at_start2 find v(stop) at=$&start_rise2
 meas tran ramp_peak max v(ramp)
 
-* SUPPLY CURRENT AND CREF
+* SUPPLY CURRENT
 meas tran idd_avg avg i(vdd) from=start_rise0 to=$&tstop_cs
-meas tran icopy avg i(vcopy) from=10n to=$&tstop_cs
 let idd_ua = -idd_avg*1e6
-let cref_f = -icopy*tstop_cs/0.3
+
+* CREF AND CX OF THIS RUN
+* Cref is read from the circuit's own capacitor element, so that under mismatch it is the
+* draw that the ramps saw.
+let cref_f = @c.xdut.xswitch.xcref.c1[capacitance]
 let cx_f = cx_cs
 print idd_ua cref_f cx_f
-
-* PHASE CAPACITANCES: RST and START low, RAMP held at 0.15 V through 10 GOhm, one select path at a time
-alter vrst dc = 0
-alter vstart dc = 0
-alter vselr dc = 0
-alter vselx dc = 0
-ac lin 1 1meg 1meg
-let c_phase0_ff = 1e15/(2*pi*1e6*mag(v(ramp)))
-print c_phase0_ff
-alter vselr dc = vdd_cs
-ac lin 1 1meg 1meg
-let c_phase1_ff = 1e15/(2*pi*1e6*mag(v(ramp)))
-print c_phase1_ff
-alter vselr dc = 0
-alter vselx dc = vdd_cs
-ac lin 1 1meg 1meg
-let c_phase2_ff = 1e15/(2*pi*1e6*mag(v(ramp)))
-print c_phase2_ff
 .endc
 .end

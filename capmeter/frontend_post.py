@@ -7,8 +7,7 @@ from capmeter.recover import Edges, RecordError, recover
 from capmeter.runlog import report, run_figures
 
 EDGES = [f"{edge}_rise{k}" for k in range(3) for edge in ("start", "stop")]
-NEEDED = EDGES + [f"stop_at_start{k}" for k in range(3)] + [
-    "cref_f", "cx_f", "idd_ua", "c_phase0_ff", "c_phase1_ff", "c_phase2_ff"]
+NEEDED = EDGES + [f"stop_at_start{k}" for k in range(3)] + ["cref_f", "cx_f", "idd_ua"]
 
 
 def evaluate(figures, vdd):
@@ -19,17 +18,14 @@ def evaluate(figures, vdd):
     cref = figures["cref_f"]
     result = recover(edges, cref)
     true_dc = figures["cx_f"] - cref
-    cref_ff = cref * 1e15
     return {
         "t0_ns": result.t0 * 1e9,
         "t1_ns": result.t1 * 1e9,
         "t2_ns": result.t2 * 1e9,
-        "cref_ff": cref_ff,
+        "cref_ff": cref * 1e15,
         "dc_ff": result.dc * 1e15,
         "dc_true_ff": true_dc * 1e15,
         "dc_error_ff": (result.dc - true_dc) * 1e15,
-        "far_reftop_ff": figures["c_phase1_ff"] - figures["c_phase0_ff"] - cref_ff,
-        "far_cx_ff": figures["c_phase2_ff"] - figures["c_phase0_ff"] - figures["cx_f"] * 1e15,
     }
 
 

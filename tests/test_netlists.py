@@ -18,8 +18,8 @@ def cap_size(path, name):
     raise AssertionError(f"{name} not found in {path}")
 
 
-def test_cref_copy_in_frontend_is_the_switches_capacitor():
-    assert cap_size("benches/frontend.sp", "xcopy") == cap_size("cells/switches.spice", "xcref")
+def test_cref_copy_in_farnets_is_the_switches_capacitor():
+    assert cap_size("benches/farnets.sp", "xcopy") == cap_size("cells/switches.spice", "xcref")
 
 
 def test_dac_bits_have_binary_unit_counts():

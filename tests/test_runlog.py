@@ -38,7 +38,7 @@ def frontend_figures(stop_high=0.0):
         figures[f"start_rise{k}"] = 1e-6 + 3e-6 * k
         figures[f"stop_rise{k}"] = 1e-6 + 3e-6 * k + crossing
     figures["stop_at_start1"] = stop_high
-    figures.update(cref_f=500e-15, cx_f=550e-15, c_phase0_ff=1150.0, c_phase1_ff=1650.2, c_phase2_ff=1699.9)
+    figures.update(cref_f=500e-15, cx_f=550e-15)
     return figures
 
 
@@ -47,8 +47,6 @@ def test_frontend_error_is_recovered_less_true():
     assert results["dc_ff"] == pytest.approx(50.0)
     assert results["dc_true_ff"] == pytest.approx(50.0)
     assert results["dc_error_ff"] == pytest.approx(0.0, abs=1e-9)
-    assert results["far_reftop_ff"] == pytest.approx(0.2)
-    assert results["far_cx_ff"] == pytest.approx(-0.1)
 
 
 def test_frontend_error_keeps_its_sign():
