@@ -8,8 +8,43 @@ XD VSS D steer VDD sg13_lv_pmos w=1u l=0.2u      ; equal to XO so the steering n
 
 .subckt dac_array VDD VSS VBP VBPC D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 OUT
 
-* EDGE DUMMIES
-XEDGE0 VDD VSS VDD VDD VDD VDD VSS dac_unit
+* DUMMY RING (32 units around the 3 x 11 core)
+XRING0 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING1 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING2 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING3 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING4 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING5 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING6 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING7 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING8 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING9 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING10 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING11 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING12 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING13 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING14 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING15 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING16 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING17 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING18 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING19 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING20 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING21 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING22 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING23 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING24 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING25 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING26 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING27 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING28 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING29 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING30 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING31 VDD VSS VDD VDD VDD VDD VSS dac_unit
+
+* CORE DUMMIES (both ends of the centre row)
+XFILL0 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XFILL1 VDD VSS VDD VDD VDD VDD VSS dac_unit
 
 * BIT 4
 XB4U0 VDD VSS VBP VBPC D4 DB4 OUT dac_unit
@@ -52,6 +87,4 @@ XB1U1 VDD VSS VBP VBPC D1 DB1 OUT dac_unit
 * BIT 0
 XB0U0 VDD VSS VBP VBPC D0 DB0 OUT dac_unit
 
-* EDGE DUMMIES
-XEDGE1 VDD VSS VDD VDD VDD VDD VSS dac_unit
 .ends dac_array
