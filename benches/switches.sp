@@ -1,6 +1,8 @@
 switches: on-resistance, far-net balance, injected charge; dac_drive stop delay
 .include ../cells/switches.spice
 .include ../cells/dac_drive.spice
+.include ../cells/bias.spice
+.include ../cells/dac_array.spice
 
 .param redge=1k
 
@@ -52,23 +54,18 @@ vmeter rampq 0 0
 xq vdd 0 rampq reftopq cxq dumtopq 0 selq 0 switches
 
 * DAC DRIVE
-* All bits set, steering gates of 0.5 fF a unit as the load, STOPI with a comparator-like edge
+* All bits set into the DAC array itself, biased by its own bias cell, with STOPI given a
+* comparator-like edge.
 vddd vddd 0 {vdd}
 vstart startsrc 0 pwl(0 0 100n 0 100.2n {vdd})
 vstop stopsrc 0 pwl(0 0 200n 0 200.3n {vdd} 300n {vdd} 300.3n 0)
 rstart startsrc start {redge}
 rstop stopsrc stopi {redge}
 xdrv vddd 0 vddd vddd vddd vddd vddd start stopi d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 dac_drive
-xld4 d4 0 cparasitic c=8f
-xldb4 db4 0 cparasitic c=8f
-xld3 d3 0 cparasitic c=4f
-xldb3 db3 0 cparasitic c=4f
-xld2 d2 0 cparasitic c=2f
-xldb2 db2 0 cparasitic c=2f
-xld1 d1 0 cparasitic c=1f
-xldb1 db1 0 cparasitic c=1f
-xld0 d0 0 cparasitic c=0.5f
-xldb0 db0 0 cparasitic c=0.5f
+rdacref dacref 0 338k
+xdacbias vdd 0 dacref dacvbp dacvbpc dacvbpcmp bias
+xdac vdd 0 dacvbp dacvbpc d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 dacout dac_array
+vdacout dacout 0 0.3
 
 .control
 save vdd ramp i(vmeter) i(vddd) stopi start d4 db4 d3 db3 d2 db2 d1 db1 d0 db0

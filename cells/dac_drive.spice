@@ -16,11 +16,11 @@ xp41 nand4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u            ; rise into DB slo
 xp42 nand4 START VDD VDD sg13_lv_pmos w=1u l=0.13u            ; as above
 xp43 nand4 enable VDD VDD sg13_lv_pmos w=1u l=0.13u           ; as above
 xd4n D4 nand4 VSS VSS sg13_lv_nmos w=2u l=0.13u               ; low threshold, D falls early
-xd4p D4 nand4 VDD VDD sg13_lv_pmos w=1u l=0.13u               ; weak rise, D rises late
-xt4n nand4 VDD DB4 VSS sg13_lv_nmos w=0.5u l=0.13u            ; passes a fall fast
+xd4p D4 nand4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u               ; weak rise, D rises late
+xt4n nand4 VDD DB4 VSS sg13_lv_nmos w=1u l=0.13u            ; passes a fall fast
 xt4p nand4 VSS DB4 VDD sg13_lv_pmos w=0.3u l=0.13u            ; passes a rise slowly
-xw4 D4 VSS cparasitic c=8.4f                                  ; route to the array, 2 fF plus 0.4 fF a unit
-xwb4 DB4 VSS cparasitic c=8.4f                                ; as D4
+xw4 D4 VSS cparasitic c=2f                                    ; route to the array edge; the lines inside it are extracted
+xwb4 DB4 VSS cparasitic c=2f                                  ; as D4
 
 * bit 3, as bit 4
 xn31 nand3 CODE3 m3a VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -30,11 +30,11 @@ xp31 nand3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp32 nand3 START VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp33 nand3 enable VDD VDD sg13_lv_pmos w=1u l=0.13u
 xd3n D3 nand3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xd3p D3 nand3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xt3n nand3 VDD DB3 VSS sg13_lv_nmos w=0.5u l=0.13u
+xd3p D3 nand3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xt3n nand3 VDD DB3 VSS sg13_lv_nmos w=1u l=0.13u
 xt3p nand3 VSS DB3 VDD sg13_lv_pmos w=0.3u l=0.13u
-xw3 D3 VSS cparasitic c=5.2f
-xwb3 DB3 VSS cparasitic c=5.2f
+xw3 D3 VSS cparasitic c=2f
+xwb3 DB3 VSS cparasitic c=2f
 
 * bit 2, as bit 4
 xn21 nand2 CODE2 m2a VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -44,11 +44,11 @@ xp21 nand2 CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp22 nand2 START VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp23 nand2 enable VDD VDD sg13_lv_pmos w=1u l=0.13u
 xd2n D2 nand2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xd2p D2 nand2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xt2n nand2 VDD DB2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xd2p D2 nand2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xt2n nand2 VDD DB2 VSS sg13_lv_nmos w=1u l=0.13u
 xt2p nand2 VSS DB2 VDD sg13_lv_pmos w=0.3u l=0.13u
-xw2 D2 VSS cparasitic c=3.6f
-xwb2 DB2 VSS cparasitic c=3.6f
+xw2 D2 VSS cparasitic c=2f
+xwb2 DB2 VSS cparasitic c=2f
 
 * bit 1, as bit 4
 xn11 nand1 CODE1 m1a VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -58,11 +58,11 @@ xp11 nand1 CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp12 nand1 START VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp13 nand1 enable VDD VDD sg13_lv_pmos w=1u l=0.13u
 xd1n D1 nand1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xd1p D1 nand1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xt1n nand1 VDD DB1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xd1p D1 nand1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xt1n nand1 VDD DB1 VSS sg13_lv_nmos w=1u l=0.13u
 xt1p nand1 VSS DB1 VDD sg13_lv_pmos w=0.3u l=0.13u
-xw1 D1 VSS cparasitic c=2.8f
-xwb1 DB1 VSS cparasitic c=2.8f
+xw1 D1 VSS cparasitic c=2f
+xwb1 DB1 VSS cparasitic c=2f
 
 * bit 0, as bit 4
 xn01 nand0 CODE0 m0a VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -72,10 +72,10 @@ xp01 nand0 CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp02 nand0 START VDD VDD sg13_lv_pmos w=1u l=0.13u
 xp03 nand0 enable VDD VDD sg13_lv_pmos w=1u l=0.13u
 xd0n D0 nand0 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xd0p D0 nand0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xt0n nand0 VDD DB0 VSS sg13_lv_nmos w=0.5u l=0.13u
+xd0p D0 nand0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xt0n nand0 VDD DB0 VSS sg13_lv_nmos w=1u l=0.13u
 xt0p nand0 VSS DB0 VDD sg13_lv_pmos w=0.3u l=0.13u
-xw0 D0 VSS cparasitic c=2.4f
-xwb0 DB0 VSS cparasitic c=2.4f
+xw0 D0 VSS cparasitic c=2f
+xwb0 DB0 VSS cparasitic c=2f
 
 .ends dac_drive

@@ -29,25 +29,35 @@ CORE = [
 ]
 COLUMNS = len(CORE[0].split()) + 2
 ROWS = len(CORE) + 2
-PITCH_X = 1.9
-PITCH_Y = 28.10
-CENTRE_X = PITCH_X / 2
+PITCH_X = 4.20
+PITCH_Y = 14.60
 
-# ROW-LOCAL HEIGHTS (steering pair's active at 0 to 1)
-STRIP_BOTTOM = 1.40
-STRIP_TOP = 23.48
-RAIL = (23.78, 24.12)                           # ntap and VDD rail above the row
-RAIL_BELOW = (RAIL[0] - PITCH_Y, RAIL[1] - PITCH_Y)
-VBP_Y = 13.04
-VBPC_Y = 2.24
+# UNIT-LOCAL COLUMNS
+# Strip A holds the upper source, strip B the lower source and the cascode, and the
+# steering pair sits under strip B.
+STRIP_A_X = 0.90
+PAIR_X = 2.70
+GATE_PAD = 1.05                                 # pair gate pads, either side of the pair
+VBP_PAD_X = PAIR_X - 0.63
+VBPC_PAD_X = PAIR_X + 0.54
+
+# UNIT-LOCAL HEIGHTS (steering pair's active at 0 to 1)
+PAD_Y = 1.33
+STRIP_B_BOTTOM = 1.60
+CASCODE = (1.94, 2.94)
+SOURCE = (3.14, 13.14)
+STRIP_A_BOTTOM = SOURCE[0] - 0.34
+STRIP_TOP = 13.40
+BRIDGE = (13.22, 13.40)                         # series node, joins both strips
+RAIL = (-0.90, -0.56)                           # ntap and VDD rail under the row
+IMPLANT = (-0.40, STRIP_TOP + 0.18)
+VSS_Y = -0.20
 OUT_Y = 0.74
-VSS_Y = 0.26
+VBPC_Y = 2.44
+VBP_Y = 12.90
+TRACKS = (3.20, 12.20)                          # bit tracks on Metal3, spread evenly per row
 TRACK_WIDTH = 0.24
-SLOTS = {"D4": 0, "DB4": 1, "D3": 2, "DB3": 3, "D2": 4, "DB2": 5, "D1": 4, "DB1": 5, "D0": 6, "DB0": 7}
-
-
-def slot_y(slot):
-    return -0.42 - 0.46 * slot
+RISER_PITCH = 1.00
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -60,6 +70,13 @@ def square(cell, layer, x, y, size):
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def track_heights(bits):
+    """{line: height} for a row's bits, lowest track first."""
+    names = [f"{kind}{bit}" for bit in sorted(bits, reverse=True) for kind in ("D", "DB")]
+    step = (TRACKS[1] - TRACKS[0]) / (len(names) - 1)
+    return {name: snap(TRACKS[0] + n * step) for n, name in enumerate(names)}
 
 
 def contacts_along(cell, x0, y0, x1, y1, pitch=1.0):
@@ -86,66 +103,77 @@ def tie(cell, x0, y0, x1, y1, contacts=None):
 # UNIT DEVICES
 def unit_devices(library):
     cell = library.new_cell("dac_unit_devices")
-    x = CENTRE_X
+    a, b = STRIP_A_X, PAIR_X
 
-    # source, source and cascode in one strip
-    box(cell, ACTIV, x - 0.3, STRIP_BOTTOM, x + 0.3, STRIP_TOP)
-    box(cell, POLY, x - 0.48, 1.74, x + 0.70, 2.74)        # cascode, 1 um, pad to the right
-    box(cell, POLY, x - 0.48, 2.94, x + 0.48, 12.94)       # lower source, 10 um
-    box(cell, POLY, x - 0.48, 13.14, x + 0.48, 23.14)      # upper source, 10 um
-    box(cell, POLY, x + 0.39, 12.64, x + 0.69, 13.44)      # joins both source gates
-    square(cell, CONT, x, 1.55, CONTACT)
-    square(cell, CONT, x, 23.33, CONTACT)
-    square(cell, CONT, x + 0.54, VBPC_Y, CONTACT)
-    square(cell, CONT, x + 0.54, VBP_Y, CONTACT)
-    box(cell, METAL1, x - 0.11, 23.20, x + 0.11, 23.90)    # upper source to the rail
-    box(cell, METAL1, x + 0.42, VBPC_Y - 0.20, x + 0.66, VBPC_Y + 0.20)
-    box(cell, METAL1, x + 0.42, VBP_Y - 0.20, x + 0.66, VBP_Y + 0.20)
+    # strip A: upper source, VDD at the foot
+    box(cell, ACTIV, a - 0.3, STRIP_A_BOTTOM, a + 0.3, STRIP_TOP)
+    box(cell, POLY, a - 0.48, SOURCE[0], a + 0.48, SOURCE[1])
+    square(cell, CONT, a, STRIP_A_BOTTOM + 0.15, CONTACT)
+    box(cell, METAL1, a - 0.11, RAIL[0] + 0.10, a + 0.11, STRIP_A_BOTTOM + 0.30)
 
-    # steering pair: OUT | DB | steer | D | VSS
-    box(cell, ACTIV, x - 0.73, 0.0, x + 0.73, 1.0)
+    # strip B: cascode and lower source, steering node at the foot
+    box(cell, ACTIV, b - 0.3, STRIP_B_BOTTOM, b + 0.3, STRIP_TOP)
+    box(cell, POLY, b - 0.48, CASCODE[0], b + 0.70, CASCODE[1])
+    box(cell, POLY, b - 0.48, SOURCE[0], b + 0.48, SOURCE[1])
+    square(cell, CONT, b, STRIP_B_BOTTOM + 0.15, CONTACT)
+    square(cell, CONT, VBPC_PAD_X, VBPC_Y, CONTACT)
+    box(cell, METAL1, VBPC_PAD_X - 0.12, VBPC_Y - 0.20, VBPC_PAD_X + 0.12, VBPC_Y + 0.20)
+
+    # series node across the top, gate bridge between the strips
+    box(cell, ACTIV, a - 0.3, BRIDGE[0], b + 0.3, BRIDGE[1])
+    box(cell, POLY, a + 0.48, VBP_Y - 0.20, b - 0.48, VBP_Y + 0.20)
+    square(cell, CONT, VBP_PAD_X, VBP_Y, CONTACT)
+    box(cell, METAL1, VBP_PAD_X - 0.12, VBP_Y - 0.20, VBP_PAD_X + 0.12, VBP_Y + 0.20)
+
+    # steering pair: OUT | DB | steer | D | VSS, gate pads above and outboard
+    box(cell, ACTIV, b - 0.73, 0.0, b + 0.73, 1.0)
     for side in (-1, 1):
-        gate = x + side * 0.29
-        box(cell, POLY, gate - 0.10, -0.08, gate + 0.10, 1.18)
-        box(cell, POLY, gate - 0.15, -0.38, gate + 0.15, -0.08)
-        square(cell, CONT, gate, -0.23, CONTACT)
-    for column in (x - 0.58, x, x + 0.58):
+        gate = b + side * 0.29
+        pad = b + side * GATE_PAD
+        box(cell, POLY, gate - 0.10, -0.20, gate + 0.10, 1.48)
+        box(cell, POLY, min(gate, pad) - 0.15, 1.18, max(gate, pad) + 0.15, 1.48)
+        square(cell, CONT, pad, PAD_Y, CONTACT)
+        box(cell, METAL1, pad - 0.12, PAD_Y - 0.20, pad + 0.12, PAD_Y + 0.20)
+    for column in (b - 0.58, b, b + 0.58):
         for y in (0.28, 0.72):
             square(cell, CONT, column, y, CONTACT)
-    box(cell, METAL1, x - 0.69, 0.10, x - 0.47, 0.90)     # OUT side
-    box(cell, METAL1, x + 0.47, 0.10, x + 0.69, 0.90)     # dump side
-    box(cell, METAL1, x - 0.11, 0.10, x + 0.11, 1.68)     # steering node to the cascode drain
+    box(cell, METAL1, b - 0.69, 0.10, b - 0.47, 0.90)     # OUT side
+    box(cell, METAL1, b + 0.47, VSS_Y - 0.15, b + 0.69, 0.90)  # dump side, down to its line
+    box(cell, METAL1, b - 0.11, 0.10, b + 0.11, STRIP_B_BOTTOM + 0.30)  # steering node
     return cell
 
 
 # PER-UNIT STRAPS
-def gate_strap(cell, x, base, bottom, via_y=None):
-    """The pair's gate pad on Metal1, carried down to a track or to the rail below."""
-    box(cell, METAL1, x - 0.11, bottom, x + 0.11, base - 0.10)
-    if via_y is not None:
-        square(cell, VIA1, x, via_y, VIA)
+def stacked_via(cell, x, y):
+    """Metal1 to Metal3, with a Metal2 landing wide enough for its minimum area."""
+    square(cell, VIA1, x, y, VIA)
+    box(cell, METAL2, x - 0.31, y - 0.13, x + 0.31, y + 0.13)
+    square(cell, VIA2, x, y, VIA)
 
 
-def active_unit(cell, left, base, bit):
-    x = left + CENTRE_X
-    square(cell, VIA1, x + 0.54, base + VBP_Y, VIA)
-    square(cell, VIA1, x + 0.54, base + VBPC_Y, VIA)
-    square(cell, VIA1, x - 0.58, base + OUT_Y, VIA)
-    square(cell, VIA1, x + 0.58, base + VSS_Y, VIA)
+def active_unit(cell, left, base, bit, tracks):
+    square(cell, VIA1, left + VBP_PAD_X, base + VBP_Y, VIA)
+    square(cell, VIA1, left + VBPC_PAD_X, base + VBPC_Y, VIA)
+    stacked_via(cell, left + PAIR_X - 0.58, base + OUT_Y)
+    square(cell, VIA1, left + PAIR_X + 0.58, base + VSS_Y, VIA)
     for name, side in ((f"DB{bit}", -1), (f"D{bit}", 1)):
-        y = base + slot_y(SLOTS[name])
-        gate_strap(cell, x + side * 0.29, base, y - 0.145, y)
+        x, y = left + PAIR_X + side * GATE_PAD, base + tracks[name]
+        box(cell, METAL1, x - 0.12, base + PAD_Y, x + 0.12, y + 0.145)
+        stacked_via(cell, x, y)
 
 
 def dummy_unit(cell, left, base):
-    # Every gate goes to VDD (cascode and sources up to the rail above, the pair down to the
-    # rail below) and both pair drains go to the VSS line.
-    x = left + CENTRE_X
-    box(cell, METAL1, x + 0.42, base + VBPC_Y - 0.20, x + 0.66, base + 24.00)
-    square(cell, VIA1, x - 0.58, base + VSS_Y, VIA)
-    square(cell, VIA1, x + 0.58, base + VSS_Y, VIA)
-    for side in (-1, 1):
-        gate_strap(cell, x + side * 0.29, base, base + RAIL_BELOW[1] - 0.12)
+    # Every gate goes to VDD through the pair's gate straps (the DB strap also takes the
+    # source gates, the D strap the cascode), and both pair drains go to the VSS line.
+    out_side, dump_side = left + PAIR_X - 0.58, left + PAIR_X + 0.58
+    box(cell, METAL1, out_side - 0.11, base + VSS_Y - 0.15, out_side + 0.11, base + 0.90)
+    square(cell, VIA1, out_side, base + VSS_Y, VIA)
+    square(cell, VIA1, dump_side, base + VSS_Y, VIA)
+    db_strap, d_strap = left + PAIR_X - GATE_PAD, left + PAIR_X + GATE_PAD
+    box(cell, METAL1, db_strap - 0.12, base + RAIL[0] + 0.10, db_strap + 0.12, base + VBP_Y + 0.20)
+    box(cell, METAL1, db_strap - 0.12, base + VBP_Y - 0.20, left + VBP_PAD_X + 0.12, base + VBP_Y + 0.20)
+    box(cell, METAL1, d_strap - 0.12, base + RAIL[0] + 0.10, d_strap + 0.12, base + VBPC_Y + 0.20)
+    box(cell, METAL1, left + VBPC_PAD_X - 0.12, base + VBPC_Y - 0.20, d_strap + 0.12, base + VBPC_Y + 0.20)
 
 
 def floorplan():
@@ -164,6 +192,7 @@ def build():
     plan = floorplan()
     width = COLUMNS * PITCH_X
     base_of = {row: (ROWS - 1 - row) * PITCH_Y for row in range(ROWS)}
+    tracks = {row: track_heights({plan[row, column] for column in range(COLUMNS)} - {None}) for row in range(1, ROWS - 1)}
 
     # UNITS
     for (row, column), bit in plan.items():
@@ -172,17 +201,17 @@ def build():
         if bit is None:
             dummy_unit(top, left, base)
         else:
-            active_unit(top, left, base, bit)
+            active_unit(top, left, base, bit, tracks[row])
 
     # WELL, IMPLANT AND TIES
-    bottom_rail = base_of[ROWS - 1] + RAIL_BELOW[0]
-    top_rail = base_of[0] + RAIL[1]
+    rails = [base_of[row] + RAIL[0] for row in range(ROWS)] + [base_of[0] + PITCH_Y + RAIL[0]]
+    bottom_rail, top_rail = min(rails), max(rails) + RAIL[1] - RAIL[0]
+    for y in rails:
+        tie(top, -0.50, y, width + 0.50, y + RAIL[1] - RAIL[0])
     for row in range(ROWS):
-        tie(top, -0.50, base_of[row] + RAIL[0], width + 0.50, base_of[row] + RAIL[1])
-        box(top, PSD, 0.0, base_of[row] - 0.60, width, base_of[row] + 23.66)
-    tie(top, -0.50, bottom_rail, width + 0.50, bottom_rail + 0.34)
-    for row in range(ROWS):
-        span = (base_of[row] + RAIL_BELOW[1] + 0.30, base_of[row] + RAIL[0] - 0.30)
+        box(top, PSD, 0.0, base_of[row] + IMPLANT[0], width, base_of[row] + IMPLANT[1])
+    for y in sorted(rails)[:-1]:
+        span = (y + RAIL[1] - RAIL[0] + 0.30, y + PITCH_Y - 0.30)
         tie(top, -0.50, bottom_rail, -0.16, top_rail, (-0.50, span[0], -0.16, span[1]))
         tie(top, width + 0.16, bottom_rail, width + 0.50, top_rail, (width + 0.16, span[0], width + 0.50, span[1]))
     well = (-0.80, bottom_rail - 0.30, width + 0.80, top_rail + 0.30)
@@ -203,36 +232,49 @@ def build():
     ring_right = (outer[2] + inner[2]) / 2
 
     # HORIZONTAL LINES
-    risers = ["VBP", "VBPC", "D4", "DB4", "D3", "DB3", "D2", "DB2"]
-    riser_x = {name: outer[0] - 0.40 - 0.52 * n for n, name in enumerate(risers)}
-    riser_x["OUT"] = outer[2] + 0.40
-    line_left = min(riser_x.values()) - 0.145
-    line_right = riser_x["OUT"] + 0.145
+    # (name, layer, height, left, right). Bias lines cross the whole row on Metal2. OUT runs
+    # on Metal3 over the row's active units only, and each bit track on Metal3 stops at its
+    # last unit.
+    bit_risers = ["D4", "DB4", "D3", "DB3", "D2", "DB2"]
+    riser_x = {name: outer[0] - 0.60 - RISER_PITCH * n for n, name in enumerate(bit_risers)}
+    for n, name in enumerate(["OUT", "VBPC", "VBP"]):
+        riser_x[name] = outer[2] + 0.60 + RISER_PITCH * n
+    port_left = min(riser_x.values()) - 0.145
     lines = []
     for row in range(ROWS):
         base = base_of[row]
-        lines.append(("VSS", base + VSS_Y))
+        lines.append(("VSS", METAL2, base + VSS_Y, ring_left - 0.20, ring_right + 0.20))
         if row in (0, ROWS - 1):
             continue
-        lines += [("VBP", base + VBP_Y), ("VBPC", base + VBPC_Y), ("OUT", base + OUT_Y)]
-        bits = {plan[row, column] for column in range(COLUMNS)} - {None}
-        lines += [(f"{kind}{bit}", base + slot_y(SLOTS[f"{kind}{bit}"])) for bit in sorted(bits) for kind in ("D", "DB")]
-    for name, y in lines:
-        box(top, METAL2, line_left, y - TRACK_WIDTH / 2, line_right, y + TRACK_WIDTH / 2)
+        active = [column for column in range(COLUMNS) if plan[row, column] is not None]
+        lines += [
+            ("VBP", METAL2, base + VBP_Y, 0.0, riser_x["VBP"] + 0.145),
+            ("VBPC", METAL2, base + VBPC_Y, 0.0, riser_x["VBPC"] + 0.145),
+            ("OUT", METAL3, base + OUT_Y, min(active) * PITCH_X, riser_x["OUT"] + 0.145),
+        ]
+        for name, height in tracks[row].items():
+            bit, side = int(name[-1]), (-1 if name.startswith("DB") else 1)
+            straps = [column * PITCH_X + PAIR_X + side * GATE_PAD for column in active if plan[row, column] == bit]
+            lines.append((name, METAL3, base + height, riser_x.get(name, port_left + 0.145) - 0.145, max(straps) + 0.145))
+    for name, layer, y, left, right in lines:
+        box(top, layer, left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         if name == "VSS":
             square(top, VIA1, ring_left, y, VIA)
             square(top, VIA1, ring_right, y, VIA)
-        elif name in riser_x:
+        elif name in riser_x and name != "OUT":
             square(top, VIA2, riser_x[name], y, VIA)
 
     # RISERS AND PORT LABELS
+    # Bit risers are Metal2 under the Metal3 tracks, and the bias risers Metal3 over the
+    # Metal2 bias lines.
     for name, x in riser_x.items():
-        heights = [y for line, y in lines if line == name]
-        box(top, METAL3, x - 0.13, min(heights) - 0.145, x + 0.13, max(heights) + 0.145)
-        top.add(gdstk.Label(name, (x, (min(heights) + max(heights)) / 2), layer=LABEL[METAL3][0], texttype=LABEL[METAL3][1]))
-    for name, y in lines:
+        layer = METAL2 if name in bit_risers else METAL3
+        heights = [y for line, _, y, _, _ in lines if line == name]
+        box(top, layer, x - 0.13, min(heights) - 0.145, x + 0.13, max(heights) + 0.145)
+        top.add(gdstk.Label(name, (x, (min(heights) + max(heights)) / 2), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    for name, layer, y, left, _ in lines:
         if name not in riser_x and name != "VSS":
-            top.add(gdstk.Label(name, (outer[2] + 0.15, y), layer=LABEL[METAL2][0], texttype=LABEL[METAL2][1]))
+            top.add(gdstk.Label(name, (left + 0.15, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
     top.add(gdstk.Label("VDD", (-0.33, (bottom_rail + top_rail) / 2), layer=LABEL[METAL1][0], texttype=LABEL[METAL1][1]))
     top.add(gdstk.Label("VSS", (ring_left, (inner[1] + inner[3]) / 2), layer=LABEL[METAL1][0], texttype=LABEL[METAL1][1]))
     return library

@@ -41,17 +41,17 @@ def main():
     cell = gdstk.read_gds(SOURCE).top_level()[0]
     polygons = cell.get_polygons()
     labels = cell.get_labels(depth=0)
-    figure, (whole, detail) = plt.subplots(1, 2, figsize=(7.0, 9.0), gridspec_kw={"width_ratios": [1, 1.6]})
+    figure, (whole, detail) = plt.subplots(1, 2, figsize=(9.0, 5.6), gridspec_kw={"width_ratios": [1.6, 1]})
     draw(whole, polygons)
     for label in labels:
         whole.annotate(label.text, label.origin, fontsize=4, ha="center", va="center")
     whole.set_title("dac_array", fontsize=9)
 
-    # BIT-0 UNIT, steering pair and D/DB tracks
+    # BIT-0 UNIT
     left, base = (COLUMNS // 2) * PITCH_X, (ROWS // 2) * PITCH_Y
-    window = (left - 1.5, base - 4.6, left + PITCH_X + 1.5, base + 3.2)
+    window = (left - 0.6, base - 1.2, left + PITCH_X + 0.6, base + PITCH_Y - 0.6)
     draw(detail, polygons, window)
-    detail.set_title("centre unit (bit 0), pair and tracks", fontsize=9)
+    detail.set_title("centre unit (bit 0)", fontsize=9)
 
     figure.tight_layout()
     TARGET.parent.mkdir(parents=True, exist_ok=True)
