@@ -55,7 +55,8 @@ xq vdd 0 rampq reftopq cxq dumtopq 0 selq 0 switches
 
 * DAC DRIVE
 * All bits set into the DAC array itself, biased by its own bias cell, with STOPI given a
-* comparator-like edge.
+* comparator-like edge. STOPI falls again at 300 ns while START is still high, as it does
+* when RAMP sags back, and every D must stay low.
 vddd vddd 0 {vdd}
 vstart startsrc 0 pwl(0 0 100n 0 100.2n {vdd})
 vstop stopsrc 0 pwl(0 0 200n 0 200.3n {vdd} 300n {vdd} 300.3n 0)
@@ -129,7 +130,10 @@ meas tran tstart when v(start)=$half rise=1
 let stop_delay = 0
 let overlap_stop = 1
 let overlap_start = 1
+let held_high = 0
 foreach bit 0 1 2 3 4
+  meas tran d_late find v(d$bit) at=400n
+  let held_high = d_late gt held_high ? d_late : held_high
   meas tran dfall when v(d$bit)=$half fall=1
   meas tran dbrise when v(db$bit)=$half rise=1
   meas tran drise when v(d$bit)=$half rise=1
@@ -146,6 +150,7 @@ let stop_delay_ns = 1e9*stop_delay
 let overlap_stop_ps = 1e12*overlap_stop
 let overlap_start_ps = 1e12*overlap_start
 let drive_idle_na = -1e9*idrive
-print stop_delay_ns overlap_stop_ps overlap_start_ps drive_idle_na
+let d_after_stop_mv = 1e3*held_high
+print stop_delay_ns overlap_stop_ps overlap_start_ps drive_idle_na d_after_stop_mv
 .endc
 .end

@@ -1,8 +1,18 @@
 .subckt dac_drive VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 START STOPI D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0
 
-* STOP ENABLE
-xenn enable STOPI VSS VSS sg13_lv_nmos w=1u l=0.13u           ; drives five NAND inputs
-xenp enable STOPI VDD VDD sg13_lv_pmos w=2u l=0.13u           ; twice the NMOS for equal edges
+* STOP LATCH
+* STOPI sets it and START low clears it, so the array stays dumped for the rest of the phase
+* even when leakage lets RAMP sag back through the threshold (ff, 1.08 V, 85 C).
+xsbn startb START VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; clears the latch while START is low
+xsbp startb START VDD VDD sg13_lv_pmos w=1u l=0.13u
+xenn enable STOPI VSS VSS sg13_lv_nmos w=1u l=0.13u           ; the stop edge, drives five NAND inputs
+xenh enable held VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds enable low once set
+xenp1 enable_mid STOPI VDD VDD sg13_lv_pmos w=2u l=0.13u      ; rises only during reset, no hurry
+xenp2 enable held enable_mid VDD sg13_lv_pmos w=2u l=0.13u
+xhdn1 held startb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xhdn2 held enable VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xhdp1 held_mid startb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xhdp2 held enable held_mid VDD sg13_lv_pmos w=1u l=0.13u
 
 * BITS
 * D comes through an inverter and DB through an always-on pass gate of about the same delay.

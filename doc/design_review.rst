@@ -40,8 +40,8 @@ the benches; no limit of the specification was eased.
      - serious
      - A third, identical select path to DUMTOP is closed in phase 0. REFTOP, CX
        and DUMTOP carry equal wire loads. Budget: far nets equal within 0.3 fF.
-     - ``frontend`` (``function_tt``, ``dc_error``; prints ``far_reftop_ff`` and
-       ``far_cx_ff``), ``switches`` (``far_mismatch_ff``)
+     - ``frontend`` (``function_tt``, ``dc_error``), ``farnets``
+       (``far_net_reftop``, ``far_net_cx``), ``switches`` (``far_net_match``)
    * - R4
      - A measurement started 5 us after power-up sees VBP move 9 mV between the
        Cref and Cx ramps, 130 fF of dC error.
@@ -113,3 +113,95 @@ the benches; no limit of the specification was eased.
        the corner and time from the input crossing it. The trip offsets found
        are -0.55 to +0.83 mV over the three corners.
      - ``cmpdelay`` and ``noise`` print ``trip_offset_mv``
+
+Second review
+-------------
+
+The landed front end was read again with its netlists, benches and a clean-clone
+run, and a four-sample mismatch run of the front end was made at tt. These
+findings changed the benches and the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The dnl and inl rows had samples and no corners, so their 20 samples were
+       drawn at tt alone.
+     - serious
+     - The locked rows list all three corners.
+     - ``dac`` (``dnl``, ``inl``: 20 samples at each corner, extracted array)
+   * - R13
+     - Under mismatch the bench's copy of cap_cmim gets a draw of its own, so the
+       true dC used a Cref that the circuit did not have (0.38 fF rms spread in
+       4 samples at tt).
+     - serious
+     - The front end reads Cref from the circuit's own capacitor element
+       (``@c.xdut.xswitch.xcref.c1[capacitance]``) in the same run. A copy under
+       an AC probe checks that reading at nominal.
+     - ``frontend`` (``cref_ff``), ``farnets`` (``cref_probe``)
+   * - R14
+     - Nothing ran the front end under mismatch, yet the three select paths set
+       dC once the ratio has cancelled the rest.
+     - serious
+     - A row of our own: dC error within 4 fF for 5 fixed-seed samples of the
+       whole front end at -50 and +50 fF, every corner.
+     - ``frontend`` (``dc_error_mismatch``)
+   * - R15
+     - The startup bench compared the current with its own last sample, so a bias
+       resting at any steady current, zero included, read as settled.
+     - serious
+     - The final code-20 current is held in a window that a dead or stuck bias
+       misses. A filter resistor drawn ten times too long is planted as a fault.
+     - ``startup`` (``bias_current``; fault ``bias_filter_long`` on
+       ``bias_startup``)
+   * - R17
+     - The phase capacitances came from AC passes that alter the front end's phase
+       sources. Driven by the sequencer, RST would be high and every far-net
+       figure would read about -500 fF.
+     - serious
+     - The AC passes are in a deck of their own with static phase pins.
+     - ``farnets`` (``far_net_reftop``, ``far_net_cx``)
+   * - R18
+     - The dac bench probed VDsat with @ names of devices inside dac_array, which
+       the extraction renumbers.
+     - serious
+     - VDsat comes from a schematic replica unit (``dac_unit_replica``) on the
+       same gate lines with OUT at 0.35 V. The node voltages come from the
+       extracted unit.
+     - ``dac`` (``dnl``, ``inl``, ``dac_source_margin``,
+       ``dac_cascode_margin`` on the extracted array)
+   * - R20
+     - The cmpdelay bench biased the comparator from an ideal 2 uA at every
+       corner, while in the IP VBPCMP follows I_REF = (VDD - VSG)/R_ext.
+     - serious
+     - Each comparator copy is biased by its own bias cell with R_ext.
+     - ``cmpdelay`` (``cmp_delay_change``, ``cmp_decision_time``,
+       ``cmp_tail_margin``)
+   * - L1
+     - A layout slip leaves one unit's steering drain off OUT (a missing Via1
+       under its OUT strap), so bit 3 carries seven units.
+     - planted
+     - The extraction is matched against the schematic, so the open is an LVS
+       mismatch.
+     - ``dac_array`` configuration, lvs (fault ``dac_out_via_missing``)
+
+Far-net balance under mismatch
+   The 0.3 fF budget on the far nets is a systematic one, met on nominal devices
+   (``farnets``, ``switches``). Under mismatch the three select paths differ by
+   random amounts of the order of their gate capacitance's spread, which the
+   ratio does not cancel. That part is judged where it matters, as dC error in
+   the front end's mismatch row, and not against the 0.3 fF budget.
+
+Stability
+   The design has no feedback amplifier. The only loop is the bias's cascoded
+   diode (XM1, XM2 and XM3 on REF). The ``biasstep`` bench draws a 2% current
+   step from REF at the operating point and measures how far REF and the
+   cascode node overshoot their settled excursion. Both settle monotonically at
+   every corner, with 0% overshoot (rows ``bias_overshoot_ref`` and
+   ``bias_overshoot_cascode``, limit 5%).
