@@ -5,7 +5,7 @@ CONFIG := signoff/capmeter.toml
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all frontend tables sizing layout test check pending clean
+.PHONY: all frontend tables sizing layout crossings test check pending clean
 
 # MAIN JOB: the front end at typical for the three MEMS steps
 all: frontend
@@ -27,6 +27,10 @@ sizing: tables
 # LAYOUT (build/gds, never committed)
 layout:
 	$(PYTHON) layout/dac_array.py
+
+# CROSSINGS: each block's shortest bench where the corners' conditions part, outside CI
+crossings: layout
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) crossings/run.sh
 
 # CHECKS
 test:
