@@ -10,8 +10,8 @@ JOBS ?= 4
 # MAIN JOB: the front end at typical for the three MEMS steps
 all: frontend
 
-frontend:
-	$(SIGNOFF) sim $(CONFIG) frontend --corner $(CORNER) --at cx_step=-50f,0,50f -j 3
+frontend: layout
+	$(SIGNOFF) sim $(CONFIG) frontend --corner $(CORNER) --at cx_step=-50f,0,50f --samples 0 -j 3
 
 # SIZING
 tables:
