@@ -1,7 +1,9 @@
 Comparator delay against ramp slope
+.include ../cells/bias.spice
 .include ../cells/comparator.spice
 
 .param vref=0.3 slow=0.6e6 mid=0.67e6 fast=1.0e6
+.param rext=338k
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -10,42 +12,48 @@ vrefsrc vrefs 0 {vref}
 rref vrefs inn 1k
 cref inn 0 10p
 
-* BIAS DIODE COPIES
-ibias1 vbp1 0 2u
-xbias1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=10u l=1u
-ibias2 vbp2 0 2u
-xbias2 vbp2 vbp2 vdd vdd sg13_lv_pmos w=10u l=1u
-ibias3 vbp3 0 2u
-xbias3 vbp3 vbp3 vdd vdd sg13_lv_pmos w=10u l=1u
+* BIAS CELLS
+* Each copy has its own bias cell and R_ext, as in the front end, so its
+* tail follows I_REF over the corners and kickback stays within one copy.
+rext1 ref1 0 {rext}
+xbias1 vdd 0 ref1 vbp1 vbpc1 vbpcmp1 bias
+xwvbpcmp1 vbpcmp1 0 cparasitic c=10f
+rext2 ref2 0 {rext}
+xbias2 vdd 0 ref2 vbp2 vbpc2 vbpcmp2 bias
+xwvbpcmp2 vbpcmp2 0 cparasitic c=10f
+rext3 ref3 0 {rext}
+xbias3 vdd 0 ref3 vbp3 vbpc3 vbpcmp3 bias
+xwvbpcmp3 vbpcmp3 0 cparasitic c=10f
 
 * SLOW, FAST AND TRIP COPIES
 * The third copy finds the DC trip in a sweep, then times the 0.67 V/us ramp
 * to its stage-2 output. It has its own supply for the idle current.
 vslow rs 0 pwl(0 0 10n 0 {10n + 0.35/slow} 0.35)
 rslow rs inp1 1k
-xdut1 vdd 0 inp1 inn vbp1 stop1 stopi1 comparator
+xdut1 vdd 0 inp1 inn vbpcmp1 stop1 stopi1 comparator
 cstop1 stop1 0 1p
 cstopi1 stopi1 0 10f
 
 vfast rf 0 pwl(0 0 10n 0 {10n + 0.35/fast} 0.35)
 rfast rf inp2 1k
-xdut2 vdd 0 inp2 inn vbp2 stop2 stopi2 comparator
+xdut2 vdd 0 inp2 inn vbpcmp2 stop2 stopi2 comparator
 cstop2 stop2 0 1p
 cstopi2 stopi2 0 10f
 
 vsweep rw 0 dc {vref} pwl(0 0 10n 0 {10n + 0.35/mid} 0.35)
 rsweep rw inp3 1k
-xdut3 vdd3 0 inp3 inn vbp3 stop3 stopi3 comparator
+xdut3 vdd3 0 inp3 inn vbpcmp3 stop3 stopi3 comparator
 cstop3 stop3 0 1p
 cstopi3 stopi3 0 10f
 
 .control
 
 * TAIL MARGIN, BOTH INPUTS AT VREF
-save v(vdd) v(inp1) v(inp2) v(inp3) v(stop1) v(stop2) v(xdut3.out2) v(xdut3.tail) i(vdd3) @n.xdut3.xtail.nsg13_lv_pmos[vdss]
+save v(vdd) v(inp1) v(inp2) v(inp3) v(stop1) v(stop2) v(xdut3.out2) v(xdut3.tail) i(vdd3) @n.xdut3.xtail.nsg13_lv_pmos[vdss] @n.xdut3.xtail.nsg13_lv_pmos[ids]
 op
 let tail_margin_mv = 1000*(v(vdd) - v(xdut3.tail) - @n.xdut3.xtail.nsg13_lv_pmos[vdss])
-print tail_margin_mv
+let tail_ua = 1e6*abs(@n.xdut3.xtail.nsg13_lv_pmos[ids])
+print tail_margin_mv tail_ua
 
 * OWN TRIP POINT
 dc vsweep 0.15 0.45 50u

@@ -1,17 +1,19 @@
 .subckt comparator VDD VSS INP INN VBPCMP STOP STOPI
 
 * INPUT STAGE
-xtail tail VBPCMP VDD VDD sg13_lv_pmos w=100u l=1u ng=10       ; 10 x VBPCMP diode, 20 uA at low Vov
-xinp out1 INP tail tail sg13_lv_pmos w=26u l=0.3u ng=4         ; gm/ID 24, 168 uS, 17.4 nV/rtHz thermal with the mirror
-xinn mirror INN tail tail sg13_lv_pmos w=26u l=0.3u ng=4       ; matches xinp
-xmirror mirror mirror VSS VSS sg13_lv_nmos w=0.73u l=0.5u     ; gm/ID 10 keeps its noise below the pair's
-xmirout out1 mirror VSS VSS sg13_lv_nmos w=0.73u l=0.5u       ; matches xmirror
+xtail tail VBPCMP VDD VDD sg13_lv_pmos w=140u l=1u ng=14       ; 14 x VBPCMP diode, 28 uA at tt for the pair's noise
+xinp out1 INP tail tail sg13_lv_pmos w=34u l=0.3u ng=4         ; gm/ID 22 at 14 uA, about 300 uS
+xinn mirror INN tail tail sg13_lv_pmos w=34u l=0.3u ng=4       ; matches xinp
+xmirror mirror mirror VSS VSS sg13_lv_nmos w=2.08u l=1u       ; gm/ID 9, L = 1 um for low flicker
+xmirout out1 mirror VSS VSS sg13_lv_nmos w=2.08u l=1u         ; matches xmirror
 
-* Decision time is set near 9 ns by this load, so the noise band 1/(1.5 t_r) stays near 75 MHz.
-xcint out1 VDD VDD VDD sg13_lv_pmos w=40u l=2u                ; inversion-mode MOS capacitor, about 0.67 pF
+* DECISION-TIME CAPACITOR
+* The gate is on out1 and the channel on VDD. Its width sets t_r to 9.3 ns at ss_cold,
+* so the extracted out1 wiring must come off it.
+xcint VDD out1 VDD VDD sg13_lv_pmos w=0.8u l=2u               ; about 20 fF inverted
 
 * GAIN STAGE
-xgain out2 out1 VSS VSS sg13_lv_nmos w=0.44u l=0.5u           ; mirror density at 6 uA, so no systematic offset
+xgain out2 out1 VSS VSS sg13_lv_nmos w=0.89u l=1u             ; mirror density and length at 6 uA, so no systematic offset
 xload out2 VBPCMP VDD VDD sg13_lv_pmos w=30u l=1u ng=6        ; 3 x VBPCMP diode, 6 uA, sets the rising slew
 
 * OUTPUT INVERTERS
