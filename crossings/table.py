@@ -19,11 +19,13 @@ LOGS = Path("build/crossings/logs")
 DOC = Path("doc/crossings.rst")
 
 # CASES: configuration, corner, changed conditions
+# The supply is named in every case, so that a row with a supply of its own (at = {vdd = ...})
+# runs at the case's supply too and each bench leaves one run.
 CASES = {
     "a": (CONFIG, "ff_hot", ["vdd=1.08"]),
-    "b": (CROSSINGS, "ss_cold_bcs", []),
-    "c": (CROSSINGS, "ff_hot_wcs", []),
-    "d": (CONFIG, "ss_cold", ["temp=85"]),
+    "b": (CROSSINGS, "ss_cold_bcs", ["vdd=1.08"]),
+    "c": (CROSSINGS, "ff_hot_wcs", ["vdd=1.32"]),
+    "d": (CONFIG, "ss_cold", ["temp=85", "vdd=1.08"]),
 }
 
 # BENCHES, each block's shortest, with their own options
@@ -37,6 +39,16 @@ BENCHES = {
     "frontend": ["--at", "cx_step=50f"],
     "farnets": ["--at", "cx_step=50f"],
 }
+
+# MENDED CASES, kept as rows of the project's own
+MENDED = [
+    "In case a, with the extracted array, RAMP stopped 9.6 mV above the threshold and leakage pulled it back "
+    "through the threshold 1.5 us later while START was still high. STOP fell, the drive re-enabled the array "
+    "and a second ramp began in phase 0, so the front end gave two STOP edges in one phase and no dC.",
+    "A stop latch in dac_drive now holds every bit dumped from the first STOP until START falls. "
+    "The case is kept as the row dc_error_ff_low_supply (ff_hot at 1.08 V, +50 fF), and the latch itself "
+    "as drive_stop_held on the switches bench.",
+]
 
 SUMMARY_FIGURES = re.compile(r"\w+=[^,\s]+(, \w+=[^,\s]+)*( and \d+ more)?")
 
@@ -367,7 +379,15 @@ def write(runs):
         lines += [f"- {finding}" for finding, _ in findings]
     else:
         lines.append("Every run ran, printed every figure and met every row that holds at every corner.")
-    lines += ["", *tree_lines(runs)]
+    lines += [
+        "",
+        "Cases that broke a block",
+        "------------------------",
+        "",
+        *MENDED,
+        "",
+        *tree_lines(runs),
+    ]
     if ran:
         lines += ["", f"The {len(ran)} runs took {sum(run.cpu for run in ran) / 60:.1f} min of CPU."]
     DOC.write_text("\n".join(lines) + "\n")

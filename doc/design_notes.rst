@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and its fix. Figures
-come from ``signoff sim`` runs of the named bench on the schematic.
+come from ``signoff sim`` runs of the named bench, on the schematic unless the
+entry says that the DAC array was extracted.
 
 Bias and DAC array
 ------------------
@@ -57,6 +58,65 @@ Capacitance noise over the limit at ff_hot
    1.25 ns. The stage-2 NMOS was narrowed to 0.44 um to keep the mirror's
    current density, which took the systematic trip offset from 1.6 mV back
    under 0.7 mV.
+
+Comparator bias from an ideal source
+   The cmpdelay bench fed each copy 2 uA into a diode at every corner, but in
+   the front end VBPCMP follows I_REF. With each copy on its own bias cell and
+   338 kOhm, the 20 uA design carried 14.2 uA at ss_cold and 26.6 uA at ff_hot
+   and gave t_r = 10.24 ns at ss_cold, over the 10 ns row. The delay change was
+   1.23, 1.50 and 1.04 ns at tt, ss_cold and ff_hot.
+
+Decision-time capacitor wired as a drain
+   The 40 x 2 um PMOS had its drain on out1 and its gate on VDD, so out1 saw
+   about 28 fF of drain capacitance and not the 0.67 pF of the entry above. It
+   now has its gate on out1 and its channel on VDD. A 2 x 2 um device wired this
+   way gave t_r = 11.0 ns at ss_cold on 20 uA, so the capacitor is now far
+   smaller (0.8 x 2 um, about 20 fF).
+
+Tail current against noise
+   Aiming at 1.35 fF at every corner, we held t_r near 9.4 ns at ss_cold by
+   resizing the capacitor, and stepped the tail with the pair and the mirror
+   scaled to keep their densities. 24, 28 and 32 uA gave 1.34, 1.31 and
+   1.28 fF rms at ff_hot. At every current t_r is about 1.25 times longer at
+   ss_cold than at ff_hot, so ff_hot keeps the widest band (91 MHz) and the most
+   comparator noise. We use 28 uA, which puts the front end at 37.9 uA at tt.
+
+Mirror length
+   At 32 uA, an L = 1 um mirror at gm/ID 9 lowered the comparator's density at
+   ff_hot from 15.8 to 15.3 nV/rtHz, mostly flicker, and the total from 1.30 to
+   1.28 fF at the same t_r. An L = 2 um mirror put enough capacitance on out1
+   and the mirror node to give t_r = 11.8 ns at ss_cold with no capacitor, so it
+   was dropped.
+
+Pair width
+   At 28 uA, pairs of 26, 36 and 48 um, each with the capacitor retuned, gave
+   1.311, 1.306 and 1.315 fF at ff_hot. The pair's gate adds about 3 fF per um
+   to the phase-1 node (1.730 to 1.803 pF over that range), which cancels the gm
+   it buys. An L = 0.5 um pair at 32 uA added 100 fF to the node and gave
+   1.36 fF. We use gm/ID 22, which is 34 um.
+
+Capacitance noise after the resizing
+   The 28 uA tail, 34 um pair, L = 1 um mirror and 0.8 x 2 um capacitor give
+   1.23, 1.16 and 1.31 fF rms at tt, ss_cold and ff_hot on the schematic. At
+   ff_hot the terms are 0.31 fF reset, 0.85 fF DAC, 0.25 fF filter and 0.91 fF
+   comparator. The decision time is 8.5, 9.3 and 7.5 ns and the delay change
+   1.14, 1.26 and 1.06 ns.
+
+DAC unit gm/ID, not applied
+   The charge path's term goes as the square root of the unit source's gm/ID at
+   a fixed ramp, and the source runs at 9.6. At 7.5 its VDsat would rise from
+   192 to 232 mV, which takes the source margin at ss_cold from 127 to about
+   87 mV (about 66 mV for the worst mismatch sample). The DAC term at ff_hot
+   would fall from 0.85 to about 0.75 fF and the total from 1.31 to about
+   1.25 fF. The comparator alone met the target, so the array keeps its
+   headroom.
+
+Conservative parts of the noise estimate
+   The band 1/(1.5 t_r) includes stage 2's slew, which does not depend on the
+   ramp slope and is about half of t_r, and the noise bench's 1 kOhm source
+   resistors on both comparator inputs add about 10% of the comparator's noise
+   power at ff_hot. RAMP has no such resistor in the front end. Both make the
+   figure err on the safe side, and neither was used as a lever.
 
 Trip search too narrow
    The cmpdelay bench first searched for the trip voltage within 20 mV of VREF.
@@ -118,3 +178,54 @@ Phase-1 capacitance underestimated
    and the comparator input add about 180 fF. The noise bench now measures a
    replica of the phase-1 ramp node, 1.78 pF at tt, which raised the estimate
    from 1.35 to 1.46 fF before the comparator change above.
+
+Drawn DAC array
+---------------
+
+Tall first floorplan
+   The first layout stacked both 10 um source segments and the cascode of a unit
+   in one strip, 1.9 x 28.1 um a unit, so the array was 32.5 x 143 um. Its bit
+   lines ran the full height on risers and carried 56 to 68 fF each (bits 3 and
+   4, extracted). Folding the unit into two strips joined at the top, 4.2 x
+   14.6 um, gives 66 x 76 um, bit lines of 23 to 29 fF and 22 fF on OUT.
+
+Contacts off the grid and merged
+   Tie-strip contacts placed at a computed step fell off the 5 nm grid (2320
+   DRC hits), and where the side tap bars crossed the row rails two strips placed
+   contacts that merged into bars (CntB.a1, M1.c1, Cnt.b). The contacts are now
+   on a 1 um pitch, snapped, and placed only between the rails.
+
+Poly end cap and contact enclosure
+   Moving the pair's gate pads above the pair left 0.08 um of gate poly beyond
+   the active against 0.18 um (Gat.c, 130 hits), and the poly bridge of the two
+   source gates enclosed its contact by 0.06 um on one side (Cnt.d). Both were
+   moved.
+
+Break before make at START with the drawn array
+   The drive was sized for an estimated 8 fF a bit line. Into the extracted
+   array DB fell through the pass gate 84 to 204 ps after D had risen, so both
+   steering gates were off at every START (``switches``, ``overlap_start_ps``).
+   D's pull-up is now 0.5 um and the pass gate's NMOS 1 um, which gives 86 to
+   205 ps of overlap at START and 25 to 108 ps at STOP. The ``switches`` bench
+   now loads the drive with the array itself, biased by its own bias cell.
+
+Ramp restarted after the stop at ff, 1.08 V, 85 C
+   In the crossing run at ff, 1.08 V and 85 C with the extracted array, RAMP
+   stopped only 9.6 mV above the threshold and leakage pulled it back through the
+   threshold 1.5 us later, while START was still high. STOP fell, the drive
+   re-enabled the array and a second ramp began inside phase 0, so the run gave
+   two STOP edges in one phase. The hardware stop relied on RAMP staying above
+   VREF. A set-reset latch in the drive now holds every bit dumped from the first
+   STOP until START falls (row ``drive_stop_held``), and the case is kept as the
+   row ``dc_error_ff_low_supply`` (+0.096 fF, extracted).
+
+Front end
+---------
+
+Cref copy under mismatch
+   The front end took the true dC from a copy of cap_cmim in the bench, which
+   gets a mismatch draw of its own. In 5 samples at tt the dC error spread from
+   -0.69 to +0.62 fF that way. Reading the circuit's own capacitor element in the
+   same run gives -0.18 to +0.25 fF on the same seeds (extracted array), so most
+   of the former spread was the copy's.
+
