@@ -229,3 +229,17 @@ Cref copy under mismatch
    same run gives -0.18 to +0.25 fF on the same seeds (extracted array), so most
    of the former spread was the copy's.
 
+
+Mismatch spread of dC at ff_hot
+   Under mismatch the dC error has a sigma of 0.07 and 0.08 fF at tt and
+   ss_cold but 0.52 fF at ff_hot, worst +1.13 fF, against a 4 fF limit and a
+   1 fF target of the plan (``frontend``, ``dc_error_mismatch``, extracted
+   array). The worst sample is offset by the same amount at -50 and +50 fF. A
+   deselected select gate's NMOS (3.3 x 0.13 um, 0.3 V across, gate at VSS)
+   leaks 3.1 nA at ff and 85 C, and each phase has a different pair of paths
+   deselected, so a path-to-path difference of 0.55 nA moves dC by about 1 fF.
+   We take this as the likely cause but have not confirmed it by a run. A first
+   attempt at 0.5 um for the far-side reset NMOS left the spread as large
+   (-2.4 to +1.9 fF at -50 fF, 5 samples with other draws), and a longer select
+   NMOS leaks more at this length (9.6 nA at 0.2 um), so the select gate stays
+   as it is for now.

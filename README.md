@@ -27,15 +27,16 @@ What is left are terms that are non-linear in the load, and the design keeps the
 `switches` holds the reset gate from RAMP to VSS, Cref (one cap_cmim) on REFTOP, and three identical select paths from RAMP to REFTOP, CX and DUMTOP, each with a far-side reset to VSS while deselected.
 DUMTOP has no capacitor and is selected whenever SELR and SELX are both low.
 `dac_drive` gives D_k = CODE_k and START and not STOPI, so the DAC current is dumped in hardware as soon as the comparator trips.
+The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage can pull RAMP back through the threshold while START is still high.
 
 | Cell | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | wide-swing PMOS cascode mirror set by R_ext at REF (2 uA at tt with 338 kOhm); 12 pF MOS capacitor and 280 kOhm rhigh filter on VBP, referred to VDD; VBPC from a diode fed by an uncascoded copy of REF; VBPCMP diode for the comparator |
-| dac_array | cells/dac_array.spice | 31 unit cells, each its own instance, and two edge dummies; unit: two 0.6 x 10 um PMOS sources in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt |
-| dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break |
+| dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: two 0.6 x 10 um PMOS sources in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
+| dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break into the drawn bit lines; a stop latch holds every bit dumped from the first STOP until START falls |
 | switches | cells/switches.spice | transmission gates (3.3 um NMOS, 5.7 um PMOS for charge cancellation), far-side resets, local gates, Cref 18.2 x 18.2 um cap_cmim |
-| comparator | cells/comparator.spice | PMOS pair 26/0.3 um, NMOS mirror, 20 uA tail; NMOS common-source second stage on 6 uA; four inverters to STOP (1 pF pin) and STOPI |
-| capmeter | cells/capmeter.spice | the top cell with estimated wire loads |
+| comparator | cells/comparator.spice | PMOS pair 34/0.3 um, L = 1 um NMOS mirror, 28 uA tail; NMOS common-source second stage on 6 uA; four inverters to STOP (1 pF pin) and STOPI |
+| capmeter | cells/capmeter.spice | the top cell with estimated wire loads between the blocks |
 
 ## Ports of capmeter
 
@@ -60,46 +61,90 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-All figures come from `signoff run signoff/capmeter.toml` on the schematic with estimated wire loads.
-No block is drawn yet, so no figure is from an extracted layout, and no model exists yet.
+Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 44fdd00.
+The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
-The mismatch rows run 20 fixed-seed samples at tt; `make dac-corners` runs them at ss_cold too (worst DNL 0.129, INL 0.078 LSB, schematic), outside CI.
+The dnl and inl rows run 20 fixed-seed mismatch samples at each corner, and the front end's mismatch row 5 samples at each corner and step.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| dC error, -50 / 0 / +50 fF | within 4 fF | +0.057 / +0.014 / -0.031 | +0.099 / +0.050 / +0.012 | -0.006 / -0.046 / -0.099 | frontend | schematic |
-| supply current, code 20 | at most 45 uA | 29.8 | | | frontend | schematic |
-| capacitance noise per ramp | at most 1.5 fF rms | 1.31 | 1.20 | 1.42 | noise | schematic, estimate |
-| bias start-up settling | at most 50 us | 20.7 | 30.3 | 13.4 | startup | schematic |
-| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.106 | | | dac | schematic |
-| DAC INL, worst of 20 samples | within 0.75 LSB | 0.066 | | | dac | schematic |
-| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.23 | 1.25 | 1.26 | cmpdelay | schematic |
-| stretch: dC error | within 1.5 fF | met | met | met | frontend | schematic |
-| stretch: noise at tt | at most 0.7 fF rms | 1.31 (missed) | | | noise | schematic, estimate |
+| dC error, -50 / 0 / +50 fF | within 4 fF | +0.304 / +0.255 / +0.200 | +0.478 / +0.432 / +0.376 | +0.162 / +0.108 / +0.041 | frontend | extracted array |
+| supply current, code 20 | at most 45 uA | 38.1 | | | frontend | extracted array |
+| capacitance noise per ramp | at most 1.5 fF rms | 1.24 | 1.17 | 1.32 | noise | extracted array, estimate |
+| bias start-up settling | at most 50 us | 20.9 | 30.5 | 13.6 | startup | extracted array |
+| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.082 | 0.098 | 0.072 | dac | extracted array |
+| DAC INL, worst of 20 samples | within 0.75 LSB | 0.046 | 0.056 | 0.040 | dac | extracted array |
+| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.14 | 1.26 | 1.06 | cmpdelay | schematic |
+| stretch: dC error | within 1.5 fF | met | met | met | frontend | extracted array |
+| stretch: noise at tt | at most 0.7 fF rms | 1.24 (missed) | | | noise | extracted array, estimate |
 
-Rows of our own, from the design review's budgets:
+Rows of our own, from the design reviews' budgets and from the crossing runs:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | -0.0005 | | -0.039 | frontend |
-| far net CX less Cx, against DUMTOP | within 0.3 fF | -0.0004 | | -0.045 | frontend |
+| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.340 | +0.541 | +1.129 | frontend |
+| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.096 | frontend |
+| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | -0.004 | -0.005 | -0.033 | farnets |
+| far net CX less Cx, against DUMTOP | within 0.3 fF | -0.004 | -0.006 | -0.038 | farnets |
+| Cref from the circuit's capacitor less a copy's AC value | within 0.05 fF | 0.0000 | -0.0004 | 0.0000 | farnets |
 | far-net mismatch inside switches | at most 0.3 fF | 0.0004 | 0.0009 | 0.0008 | switches |
 | select and reset on-resistance | at most 2 kOhm | 369 | 768 | 281 | switches |
-| comparator decision time at 0.67 V/us | at most 10 ns | 8.8 | 8.2 | 9.0 | cmpdelay |
-| comparator tail VSD less VDsat | at least 50 mV | 384 | 203 | 576 | cmpdelay |
+| drive overlap at START (make before break) | at least 0 ps | 126 | 205 | 86 | switches |
+| drive overlap at STOP (make before break) | at least 0 ps | 50 | 108 | 25 | switches |
+| D lines after STOPI falls back, START high | at most 100 mV | 0.00003 | | 0.0009 | switches |
+| comparator decision time at 0.67 V/us | at most 10 ns | 8.50 | 9.31 | 7.48 | cmpdelay |
+| comparator tail VSD less VDsat | at least 50 mV | 381 | 218 | 553 | cmpdelay |
 | DAC source margin at the steering node | at least 50 mV | 205 | 127 | 285 | dac |
 | DAC cascode margin at the steering node | at least 50 mV | 243 | 198 | 277 | dac |
+| array current at code 20 after start-up | 650 to 1500 nA | 1001 | 769 | 1244 | startup |
+| bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 0 | 0 / 0 | biasstep |
 
-At tt the ramps take t0 = 405 ns, t1 = 556 ns and t2 = 571 ns at +50 fF, and the recovered dC is 50.20 fF against 50.23 fF (frontend, schematic).
-The noise terms at ff_hot, the worst corner, are 0.31 fF reset kT/C, 0.84 fF DAC current, 0.25 fF bias filter and 1.07 fF comparator.
+At tt the ramps take t0 = 411 ns, t1 = 562 ns and t2 = 577 ns at +50 fF (frontend, extracted array).
+The noise terms at ff_hot, the worst corner, are 0.31 fF reset kT/C, 0.85 fF DAC current, 0.26 fF bias filter and 0.92 fF comparator, which leaves 0.19 fF against the limit and 0.04 fF under the 1.35 fF target of the plan.
+At tt and ss_cold the totals are 1.24 and 1.17 fF.
 
+Under mismatch the dC error spreads with a sigma of 0.07 fF at tt, 0.08 fF at ss_cold and 0.52 fF at ff_hot (5 samples at each of -50 and +50 fF).
+At ff_hot one sample gives +1.13 and +0.94 fF at the two steps, an offset common to both.
+We attribute the spread at ff_hot to the off-state leakage of the deselected select gates, which is 3.1 nA for one 3.3 um NMOS with 0.3 V across it at ff and 85 C and differs from path to path under mismatch; a 0.55 nA difference between the paths moves dC by about 1 fF.
+That attribution rests on this estimate and has not been confirmed by a run.
+
+The specification's main function rows hold with the sequencer absent: the phases come from the bench by PWL through kit buffers.
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
-The DAC array is not drawn yet, so the dC error, DNL and INL rows, which the specification judges on the extracted array, are met on the schematic only.
+
+## DAC array layout
+
+![DAC array](doc/dac_array.png)
+
+The array is drawn by `layout/dac_array.py` (gdstk, devices drawn on the kit's layers) into build/gds/dac_array.gds, which is never committed; `layout/plot_dac_array.py` draws the picture above.
+Each unit is two strips, 4.2 x 14.6 um: one 10 um source segment in each strip, joined at the top, with the cascode and the steering pair below.
+The units sit on a 13 x 5 grid, a 3 x 11 core inside a complete ring of dummy units whose gates are tied to VDD.
+Each bit's units are placed common-centroid about the array's centre, with bit 0 at the centre:
+
+```
+D D D D D D D D D D D D D
+D 4 3 4 2 4 3 4 2 4 3 4 D
+D D 4 3 4 1 0 1 4 3 4 D D
+D 4 3 4 2 4 3 4 2 4 3 4 D
+D D D D D D D D D D D D D
+```
+
+VBP and VBPC run on straight Metal2 buses across every unit of a row, OUT on Metal3 beside the steering pairs, and each bit's D and DB tracks on Metal3 drop a via only at that bit's units.
+`signoff run signoff/dac_array.toml` (kind analog) in the same CI run gives:
+
+| Item | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
+| LVS, Magic and netgen | match, 325 devices and 15 ports |
+| area | 4997 um2, 66.2 x 75.5 um |
+| wiring capacitance (extracted, capacitance only) | 328 fF in all; OUT 22 fF, VBP 135 fF, bit lines 5 to 29 fF |
+| dnl on the extracted array, nominal devices | 0.0002 LSB |
+| planted fault `dac_out_via_missing` (one bit-3 unit's Via1 to OUT left out) | caught by lvs |
 
 ## Sign-off
 
 The project needs the `signoff` command on the machine.
 It is the project's sign-off: it runs the benches at the three corners of `signoff/capmeter.limits.toml` (an equal copy of the locked limits), holds each figure to its limit, and plants the faults listed in `signoff/capmeter.toml`.
+For the drawn DAC array, `signoff/dac_array.toml` (kind analog, with the locked `signoff/dac_array.limits.toml`) adds DRC, LVS and extraction, and the front end's configuration simulates the extracted array through the cell's layout key.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -109,17 +154,20 @@ The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff
 
 | Command | What it does |
 |---|---|
-| `make` | the front end at tt for the three MEMS steps; prints t0, t1, t2 and the recovered dC against the true value |
-| `make dac-corners` | the dac bench's 20 mismatch samples at ss_cold and ff_hot |
+| `make` | draws the DAC array, then runs the front end at tt for the three MEMS steps; prints t0, t1, t2 and the recovered dC against the true value |
+| `make layout` | writes build/gds/dac_array.gds from layout/dac_array.py |
 | `make sizing` | builds the gm/ID tables into build/gmid and runs the sizing scripts, which print the sizes in the cells |
-| `make test` | pytest on the measurement code and the netlists |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, outside CI; writes doc/crossings.rst |
+| `make test` | pytest on the measurement code, the netlists and the crossing table |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-`.ci/run` installs what it uses and calls `make sizing` and `make check`.
+`.ci/run` installs what it uses and calls `make tables`, `make layout` and `make check`.
+`python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
-One front-end run (three ramps and the phase capacitances) takes 69 s of CPU on one thread at tt, and `make` runs the three steps side by side in 68 s.
-A whole `signoff run signoff/capmeter.toml` took 2 min 43 s on 8 cores (18.5 min of CPU), the planted fault included.
-The whole of `.ci/run` on a clean clone (packages, sizing, pytest and sign-off) took 3 min 11 s on 8 cores, 21.7 min of CPU.
+One front-end run (three ramps) takes about 100 s of CPU on one thread at tt, ff_hot and ss_cold at 85 C, and 306 s at ss, 1.08 V and -40 C with bcs passives (crossing runs).
+The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest and both sign-off runs, the three planted faults included) took 19 min 8 s on 8 cores, 148 min of CPU.
+Most of it is the front end's 40 runs (nominal and mismatch) and the dac bench's 63.
+`make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU.
 
 ## Layout of the repository
 
@@ -129,6 +177,8 @@ The whole of `.ci/run` on a clean clone (packages, sizing, pytest and sign-off) 
 | benches/ | ngspice decks, one a bench |
 | capmeter/ | measurement code: dC recovery, the benches' post-processing |
 | sizing/ | gm/ID tables from ngspice sweeps, and the sizing scripts |
-| signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
+| layout/ | the gdstk script of the DAC array, and the script of its picture |
+| signoff/ | the sign-off configurations, the locked limits' copies, and the pending list |
+| crossings/ | the crossing runs' corners, script and table generator (outside CI) |
 | tests/ | pytest cases; tests/cases holds input records, tests/faults the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossing table and the layout picture |
