@@ -165,7 +165,7 @@ The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
 One front-end run (three ramps) takes about 100 s of CPU on one thread at tt, ff_hot and ss_cold at 85 C, and 306 s at ss, 1.08 V and -40 C with bcs passives (crossing runs).
-The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest and both sign-off runs, the three planted faults included) took 19 min 8 s on 8 cores, 148 min of CPU.
+The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest and both sign-off runs, the three planted faults included) took 19 min 8 s and 21 min 52 s on 8 cores in two runs (commits 44fdd00 and 8361fb2, equal figures), 148 and 168 min of CPU.
 Most of it is the front end's 40 runs (nominal and mismatch) and the dac bench's 63.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU.
 
