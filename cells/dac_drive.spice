@@ -26,8 +26,8 @@ xp41 nand4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u            ; rise into DB slo
 xp42 nand4 START VDD VDD sg13_lv_pmos w=1u l=0.13u            ; as above
 xp43 nand4 enable VDD VDD sg13_lv_pmos w=1u l=0.13u           ; as above
 xd4n D4 nand4 VSS VSS sg13_lv_nmos w=2u l=0.13u               ; low threshold, D falls early
-xd4p D4 nand4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u               ; weak rise, D rises late
-xt4n nand4 VDD DB4 VSS sg13_lv_nmos w=1u l=0.13u            ; passes a fall fast
+xd4p D4 nand4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; weak rise, D rises late
+xt4n nand4 VDD DB4 VSS sg13_lv_nmos w=1u l=0.13u              ; passes a fall fast
 xt4p nand4 VSS DB4 VDD sg13_lv_pmos w=0.3u l=0.13u            ; passes a rise slowly
 xw4 D4 VSS cparasitic c=2f                                    ; route to the array edge; the lines inside it are extracted
 xwb4 DB4 VSS cparasitic c=2f                                  ; as D4
