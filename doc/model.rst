@@ -1,0 +1,203 @@
+Model of the crossing times and noise
+=====================================
+
+The model (``capmeter/model.py``) predicts each crossing time from block figures,
+so that the transistor front end can be checked term by term and the step and
+the DAC code can be swept without a transistor run. Every parameter comes from a
+block deck that the ``model`` command bench runs at signoff's corner. Nothing is
+typed in or taken from another bench's run.
+
+Equations
+---------
+
+For phase k = 0, 1, 2 (Cp, Cp + Cref, Cp + Cx) the time from START to STOP is::
+
+   t_k   = t_d(S_k) + (C_k V_th - Q_k) / I + lag_k
+   S_k   = I(V_th) / C_k
+   lag_k = -Ron C_far,k^2 / C_k
+   Q_k   = Q_release,k + Q_start,k
+
+* t_d(S) is the comparator's delay from its own trip crossing to STOP at
+  mid-rail, interpolated in log S between the characterised slopes. The model
+  refuses a slope outside them.
+* I(V) = I_0 + g V is the DAC's current with its output conductance. The charge
+  term integrates C_k dV / I(V) from Q_k/C_k to V_th, so I is the time-weighted
+  mean current over the ramp.
+* The far plate trails RAMP by Ron C_far S, so the charge it holds at the
+  crossing is short by Ron C_far^2 S and the crossing comes early. C_far is
+  everything beyond the select switch: the dummy routing in phase 0, Cref and
+  its routing in phase 1, Cx and its routing in phase 2.
+* Q_k holds the charge left on RAMP by the reset release and the step at
+  START (the steering pairs' charge and the drive's delay), both read as
+  charge on C_k.
+
+dC comes from the three modelled times through ``capmeter.recover``, as
+(START, STOP) edges, so that the tester's arithmetic is the one used.
+
+The noise of one ramp, in capacitance referred to the threshold, is the root sum
+of squares of four terms, each printed on its own:
+
+* reset: sqrt(kT C_k) / V_th;
+* DAC: the channel noise of the array at OUT, integrated through the ramp window
+  sin^2(pi f T)/(pi f)^2 from 10 kHz with T the phase's own charge time;
+* bias filter: the VBP noise times the array's gm, through the same window;
+* comparator: C_k sqrt(S_v over 10 kHz to 1/(1.5 t_r)) / V_th, with S_v the
+  comparator's input noise at its trip point and t_r its decision time at the
+  phase's slope.
+
+The window and band integrals are those of ``capmeter/noise_post.py``. For dC
+the three ramps are taken as independent, weighted by the partial derivatives of
+(t2 - t1)/(t1 - t0) Cref, and the average of N measurements falls as 1/sqrt(N).
+At other codes the DAC variance scales with the code and the filter term with
+its square.
+
+Parameters
+----------
+
+Each deck is in ``benches/model/`` and is built into a run deck from signoff's
+header and cells, so the DAC array is the extracted one. The front end is
+``benches/frontend.sp`` as it stands in the tree at run time, with only
+``cx_step`` set by signoff.
+
+==================  ==========================  ==================================================
+Parameter           Deck                        How
+==================  ==========================  ==================================================
+t_d(S), t_r(S)      comparator.sp, 8 runs       comparator biased from the bias cell with R_ext,
+                                                ramp from 0 V through 1 kOhm at 0.06, 0.1, 0.17,
+                                                0.3, 0.5, 0.8, 1.3 and 2.0 V/us
+V_th                comparator.sp               DC sweep, own trip at the stage-2 output
+I_0, g, codes       dac.sp                      bias and array, every code, OUT from 0 to 0.3 V
+C_k                 phases.sp                   front end with START high, RAMP swept by a probe
+                                                at 1 V/us up and down through 0.05, 0.15 and
+                                                0.25 V; mean of the three
+Ron, C_far, Cref    switches.sp                 switches cell, RAMP held at 0.3 V, 1 V AC on the
+                                                selected far pin with its loads; Cref from the
+                                                cell's own capacitor element
+Q_release, Q_start  injection.sp                front end, three phases with 300 ns ramps; RAMP
+                                                before and after the release, and the ramp's line
+                                                through 60 and 120 ns taken back to START
+spectra, gm         noise.sp                    .noise of the array with its bias filter, of VBP,
+                                                and of the comparator at its trip point
+==================  ==========================  ==================================================
+
+Terms at tt
+-----------
+
+From ``signoff sim signoff/capmeter.toml model --corner tt --at cx_step=50f``
+(code 20, +50 fF). The model's parameters come from the block decks above;
+the transistor figures are the whole front end with the extracted DAC array and
+the other blocks as schematics.
+
+=============================  =========  =========  =========
+Figure                         Phase 0    Phase 1    Phase 2
+=============================  =========  =========  =========
+C_k (fF)                       1324.9     1824.5     1874.8
+S_k (V/us)                     0.756      0.549      0.534
+t_d(S_k) (ns)                  9.42       10.12      10.17
+Q_k on RAMP (mV)               -4.57      -3.29      -3.20
+Q_release, Q_start (fC)        -0.19,     -0.18,     -0.18,
+                               -5.87      -5.82      -5.81
+C_far (fF)                     115.7      615.4      665.7
+lag_k (ns)                     -0.004     -0.077     -0.087
+Model t_k (ns)                 412.24     562.43     577.52
+Transistors t_k (ns)           412.95     563.03     578.21
+Model less transistors (ns)    -0.71      -0.60      -0.69
+Noise per ramp (fF rms)        1.01       1.24       1.26
+=============================  =========  =========  =========
+
+The common parameters are V_th = 299.78 mV, I_0 = 1.0010 uA with
+g = -0.02 nS, Ron = 369 Ohm on each select path and Cref = 499.77 fF. The
+model's dC is 50.209 fF against the transistors' 50.548 fF, so
+``agreement_ff`` is -0.34 fF. The row ``model_agreement`` holds it within
+1.5 fF, and the project rows ``model_t0`` to ``model_t2`` hold each time within
+2 ns. The three times are 0.6 to 0.7 ns early together, which the ratio cancels.
+The 0.09 ns left between t2 - t1 of the model and of the transistors is what
+gives the 0.34 fF, and is not one of the modelled terms.
+
+The phase-1 noise terms are 0.29 fF reset, 0.85 fF DAC, 0.28 fF bias filter and
+0.80 fF comparator over a 75 MHz band, 1.24 fF in all, close to the 1.23 fF
+that the ``noise`` bench gives for phase 1. The noise of dC from three ramps is 1.86 fF rms, 0.46 fF for
+an average of 16 measurements and 0.23 fF for 64. The command took 3.8 minutes of
+CPU, of which the front end is about 100 s.
+
+Comparator noise: transient check
+---------------------------------
+
+Devices are silent in a transient, so ``make noise-check``
+(``signoff sim benches/model/outside_ci.toml noisecheck --corner tt
+--at cx_step=50f``, ``capmeter/noise_check.py`` with
+``benches/model/comparator_noise.sp``) runs the block decks for the phase-1
+slope and the spectra, then puts the comparator's input noise back as a seeded
+``trrandom`` source in series with its input. The source holds Gaussian steps of
+0.5 ns, white to about 1 GHz, with sigma = sqrt(S_v / (2 x 0.5 ns)), where S_v is
+the comparator's own .noise spectrum at its trip point averaged over the
+estimate's band (15.3 nV/rtHz). The comparator is biased from the bias cell with
+R_ext and driven through 1 kOhm at the phase-1 slope, and 64 seeds run two at a
+time. The spread of the STOP edge is converted to capacitance as the noise bench
+does, times the slope and C_1 over the threshold.
+
+===============================  ===================
+Figure at tt, phase-1 slope      Value
+===============================  ===================
+Slope, t_r                       0.549 V/us, 8.90 ns
+STOP spread, 64 seeds            0.100 ns rms
+Same in capacitance              0.335 fF rms
+Band estimate, 1/(1.5 t_r)       0.804 fF rms
+===============================  ===================
+
+Three side runs of 16 other seeds, made by hand with the same deck, confirm the
+set-up: 0.102 ns at the same level, 0.416 ns at four times the source level, and
+0.101 ns with 2 ns steps at the same S_v. The spread is linear in the source,
+and the comparator's noise bandwidth lies well inside the source's. An earlier study gave 0.183 ns and 0.61 fF
+against 0.92 fF from the band. We did not reproduce it: its band figure differs
+from today's comparator as well, and its set-up is not on record, so the two
+are not compared further.
+
+The band estimate is conservative by a factor of 2.4 at tt. The model keeps it,
+because it comes from .noise at every corner like the locked ``noise`` row, it
+integrates the comparator's real spectrum with its flicker part, and it needs no
+statistics. The transient figure rests on a white source, 64 samples (about 9%
+uncertainty in the spread) and one corner.
+
+Sweep over step and code
+------------------------
+
+``make model-sweep`` runs the block decks alone at tt, ss_cold and ff_hot
+(``signoff sim benches/model/outside_ci.toml modelblocks --corner CORNER
+--at cx_step=50f``), then ``capmeter/model_sweep.py`` sweeps the step from -100
+to +100 fF in 25 fF steps and the code from 4 to 31. It writes
+``build/model/sweep.csv`` and ``build/model/sweep_table.rst``. The error is the
+model's dC less the true Cx - Cref. The slopes reached are 0.10 to 1.17 V/us at
+tt, 0.08 to 0.90 at ss_cold and 0.13 to 1.46 at ff_hot, inside the characterised
+0.06 to 2.0 V/us.
+
+=======  ================  ==================  ================  ================  =======================  =============================
+Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
+=======  ================  ==================  ================  ================  =======================  =============================
+tt       -0.088            31, +100            +0.008            -0.041            1.14 to 1.28             1.75
+ss_cold  +0.075            28, -100            +0.018            -0.025            1.08 to 1.20             1.56
+ff_hot   -0.180            28, +100            -0.050            -0.096            1.19 to 1.37             1.98
+=======  ================  ==================  ================  ================  =======================  =============================
+
+The noise of dC in this table is at step 0, and the noise per ramp is phase 1's
+over every code and step. The modelled error stays under 0.2 fF, well inside the
+4 fF limit. It holds only the terms above: at +50 fF the transistors differ from
+the model by 0.34 fF at tt, which is the size of what the model leaves out.
+In the sweep, Q_k of phase 2 is held at its value at +50 fF.
+
+Planted fault
+-------------
+
+``tests/faults/select_gates_narrow.patch`` draws the three select paths' NMOS
+and PMOS a tenth as wide. On a patched copy of the tree the ``switches`` bench
+gave ``ron_ohm`` = 4747 Ohm at tt against the 2000 Ohm limit of ``switch_ron``,
+so the fault fails that row. In the model it moves Ron, and with it lag_1 from
+-0.08 to about -0.98 ns (worked by hand from that Ron; the model bench was not
+run on the patched tree).
+
+Not run
+-------
+
+The model bench runs at tt in CI. Its block decks were run at ss_cold and
+ff_hot for the sweep, without the transistor front end, so the times are
+compared with the transistors at tt alone. Mismatch is not modelled.

@@ -1,0 +1,82 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from capmeter.model import Parameters
+from capmeter.model_bench import ROOT, SimulationError, _code_fit, assemble
+from capmeter.model_sweep import bench_cx, summary, sweep
+from capmeter.noise_check import source_sigma, spread
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+@pytest.fixture
+def signoff_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.option seed=1 reltol=1e-4\n.param vdd=1.2\n.param cx_step=50f\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n"
+                               for cell in ("bias", "dac_array", "dac_drive", "switches", "comparator")))
+    return header, netlist
+
+
+# DECK ASSEMBLY
+
+def test_assembly_inlines_the_top_cell_and_drops_the_leaf_cells(signoff_files):
+    header, netlist = signoff_files
+    text = assemble(ROOT / "benches" / "model" / "phases.sp", *map(str, (header, netlist)))
+    lines = text.splitlines()
+    assert lines[0].startswith("Capacitance at RAMP")
+    assert ".subckt capmeter" in text
+    assert "bias.spice" not in text and "switches.spice" not in text
+    assert lines[-1] == ".end"
+    assert lines[-3:-1] == [".param vdd=1.2", ".param cx_step=50f"]
+    assert text.index(".param cx_step=0") < text.rindex(".param cx_step=50f")
+
+
+def test_assembly_adds_parameters_and_moves_the_seed(signoff_files):
+    header, netlist = signoff_files
+    text = assemble(ROOT / "benches" / "model" / "comparator_noise.sp", header, netlist,
+                    {"slope": "5e5"}, [".option seed=7"])
+    assert ".param slope=5e5\n.option seed=7\n.end" in text
+    assert "seed=1" not in text
+
+
+def test_deck_without_end_fails(signoff_files, tmp_path):
+    deck = tmp_path / "open.sp"
+    deck.write_text("title\nr1 a 0 1k\n")
+    with pytest.raises(SimulationError, match="does not end with .end"):
+        assemble(deck, *signoff_files)
+
+
+def test_code_fit_reads_current_and_conductance():
+    assert _code_fit({"dac_code20_na": 1001.03, "dac_code20_ns": -0.02}, 20) == pytest.approx((1.00103e-6, -2e-11))
+    with pytest.raises(KeyError):
+        _code_fit({"dac_code20_na": 1001.03}, 20)
+
+
+# SWEEP
+
+def test_ideal_sweep_has_no_error():
+    rows = sweep(Parameters.load(CASES / "ideal.json"), bench_cx())
+    assert len(rows) == 28 * 9
+    assert max(abs(row["dc_error_ff"]) for row in rows) < 1e-9
+    assert "tt" in summary(rows)
+
+
+# NOISE CHECK
+
+def test_source_sigma_gives_the_white_level():
+    sigma = source_sigma((19e-9) ** 2, 0.5e-9)
+    assert sigma == pytest.approx(19e-9 / math.sqrt(1e-9), rel=1e-12)
+    assert 2 * sigma**2 * 0.5e-9 == pytest.approx((19e-9) ** 2)
+
+
+def test_spread_is_the_sample_deviation():
+    assert spread([1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        spread([1.0])
+    with pytest.raises(ValueError):
+        spread([1.0, np.nan])
