@@ -1,17 +1,19 @@
-SuccessiveRampCapMeter front end, three ramps at code 20 with the MEMS model stepped by cx_step
+SuccessiveRampCapMeter front end, three ramps at code 20 run by the sequencer, with the MEMS model stepped by cx_step
 .include ../cells/capmeter.spice
 
 .param cx_step=0
 .param rext=338k
 .param cp=1p croute=100f cx0=500f
 .param tclk=100n trise=2n
-.param twin=2u
-.param tphase={5*tclk+twin+tclk}
-.param p0=500n p1={p0+tphase} p2={p0+2*tphase}
-.param tstop={p0+3*tphase}
+.param warmup=4
+.param trelease=20n
+* At ss_cold, the slowest corner, DONE rises 3.5 cycles before tstop (+50 fF)
+.param tstop={(warmup+51)*tclk}
 .csparam vdd_cs={vdd}
 .csparam tstop_cs={tstop}
+.csparam tlast_cs={tstop-trise}
 .csparam cx_cs={cx0+cx_step}
+.csparam warmup_cs={warmup}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -21,17 +23,27 @@ rvref vref_src vref 1k
 cvref vref_src 0 10p
 rref ref 0 {rext}
 
-* PHASE SIGNALS (PWL through kit buffers)
-vrst rst_src 0 dc {vdd} pwl(0 {vdd}
-+ {p0+4*tclk} {vdd} {p0+4*tclk+trise} 0 {p0+5*tclk+twin} 0 {p0+5*tclk+twin+trise} {vdd}
-+ {p1+4*tclk} {vdd} {p1+4*tclk+trise} 0 {p1+5*tclk+twin} 0 {p1+5*tclk+twin+trise} {vdd}
-+ {p2+4*tclk} {vdd} {p2+4*tclk+trise} 0 {p2+5*tclk+twin} 0 {p2+5*tclk+twin+trise} {vdd})
-vstart start_src 0 dc 0 pwl(0 0
-+ {p0+5*tclk} 0 {p0+5*tclk+trise} {vdd} {p0+5*tclk+twin} {vdd} {p0+5*tclk+twin+trise} 0
-+ {p1+5*tclk} 0 {p1+5*tclk+trise} {vdd} {p1+5*tclk+twin} {vdd} {p1+5*tclk+twin+trise} 0
-+ {p2+5*tclk} 0 {p2+5*tclk+trise} {vdd} {p2+5*tclk+twin} {vdd} {p2+5*tclk+twin+trise} 0)
-vselr selr_src 0 dc 0 pwl(0 0 {p1} 0 {p1+trise} {vdd} {p2} {vdd} {p2+trise} 0)
-vselx selx_src 0 dc 0 pwl(0 0 {p2} 0 {p2+trise} {vdd})
+* CLOCK AND TESTER RESET
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} {trise} {trise} {tclk/2-trise} {tclk})
+rclk clk_src clk_in 1k
+xbclk clk clk_in vddb 0 sg13g2_buf_2
+vrstn rstn_src 0 pwl(0 0 {trelease} 0 {trelease+trise} {vdd})
+ain [clk rstn_src stop] [clk_d rstn_d stop_d] seqin
+.model seqin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* SEQUENCER
+* The wrapper adds the tester's GO, one cycle after READY. The delay stands for the
+* clock to output of the synthesised flops.
+aseq [clk_d rstn_d stop_d] [rstb_d selr_d selx_d start_d done_d err_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["./frontend_cosim.vvp"] delay=0.5n
+arst [rstb_d] [rst_src] rstout
+.model rstout dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise={trise} t_fall={trise}
+aphase [selr_d selx_d start_d] [selr_src selx_src start_src] phaseout
+.model phaseout dac_bridge out_low=0 out_high={vdd} t_rise={trise} t_fall={trise}
+aflag [done_d err_d] [done err] flagout
+.model flagout dac_bridge out_low=0 out_high={vdd} t_rise={trise} t_fall={trise}
+
+* PHASE PINS (through kit buffers)
 rrst rst_src rst_in 1k
 rstart start_src start_in 1k
 rselr selr_src selr_in 1k
@@ -60,7 +72,20 @@ crdum dumtop 0 {croute}
 cstop stop 0 1p
 
 .control
-save v(ramp) v(start) v(stop) i(vdd)
+* SEQUENCER BUILD
+* signoff replaces $ROOT in the deck's text by the project's root before ngspice reads it
+* (a text substitution, not an environment variable), and a command that runs this deck
+* must do the same. Without it ngspice prints an error, as it does for a failed compile,
+* and a missing compiled file leaves d_cosim with mismatched port counts. signoff voids
+* the run on each of these. d_cosim loads the file when the transient starts and cannot
+* load it twice, so the deck runs one analysis only.
+shell rm -f frontend_cosim.vvp
+shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs $ROOT/benches/cosim/frontend_cosim.sv $ROOT/rtl/sequencer.sv || echo "Error: the sequencer did not compile"
+
+* XSPICE devices make ngspice cut trtol to 1. It is set back to ngspice's default of 7,
+* as in the benches without them, which saves about a sixth of the run's time.
+set xtrtol=7
+save v(ramp) v(start) v(stop) i(vdd) v(done) v(err)
 tran 0.5n $&tstop_cs
 
 * EDGES
@@ -76,8 +101,19 @@ meas tran stop_at_start1 find v(stop) at=$&start_rise1
 meas tran stop_at_start2 find v(stop) at=$&start_rise2
 meas tran ramp_peak max v(ramp)
 
-* SUPPLY CURRENT
-meas tran idd_avg avg i(vdd) from=start_rise0 to=$&tstop_cs
+* START to STOP of each phase, as the tester times it. meas prints seven digits, so
+* the intervals are measured here rather than taken from edges 100 us into a run.
+meas tran crossing0 trig v(start) val=$&vmid rise=1 targ v(stop) val=$&vmid rise=1
+meas tran crossing1 trig v(start) val=$&vmid rise=2 targ v(stop) val=$&vmid rise=2
+meas tran crossing2 trig v(start) val=$&vmid rise=3 targ v(stop) val=$&vmid rise=3
+
+* SEQUENCER OUTCOME
+meas tran done_rise when v(done)=$&vmid rise=1
+meas tran done_end find v(done) at=$&tlast_cs
+meas tran err_end find v(err) at=$&tlast_cs
+
+* SUPPLY CURRENT (one measurement, first START to DONE)
+meas tran idd_avg avg i(vdd) from=start_rise0 to=done_rise
 let idd_ua = -idd_avg*1e6
 
 * CREF AND CX OF THIS RUN
