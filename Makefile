@@ -5,13 +5,18 @@ CONFIG := signoff/capmeter.toml
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all frontend tables sizing layout crossings test check pending clean
+.PHONY: all frontend frontend-full tables sizing layout crossings test check pending clean
 
 # MAIN JOB: the front end at typical for the three MEMS steps
 all: frontend
 
 frontend: layout
 	$(SIGNOFF) sim $(CONFIG) frontend --corner $(CORNER) --at cx_step=-50f,0,50f --samples 0 -j 3
+
+# The product's warm-up of 1024 cycles, once at tt, outside CI. vdd is given so that
+# the low-supply row's point is not run as well.
+frontend-full: layout
+	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --at cx_step=50f --at vdd=1.2 --at warmup=1024 --samples 0 --out build/signoff/frontend-full
 
 # SIZING
 tables:
@@ -50,3 +55,30 @@ pending:
 
 clean:
 	rm -rf build
+
+# SEQUENCER: Icarus testbenches and the stock flow, in work folders under /tmp
+.PHONY: seqbench seqreset seqflow
+
+seqbench:
+	rtl/bench/run.sh sequencer_tb failures
+
+seqreset:
+	rtl/bench/run.sh reset_tb unknown_outputs
+
+seqflow:
+	flow/seqflow.sh
+
+# MODEL, outside CI: the model's block runs at each corner without the transistor front end,
+# the sweep over step and code from them, and the comparator's seeded noise check at tt
+.PHONY: model-sweep noise-check
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-sweep: layout
+	rm -rf build/model/runs
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim benches/model/outside_ci.toml modelblocks --corner $$corner --at cx_step=50f --samples 0 --out build/model/runs/$$corner || exit 1; \
+	done
+	$(PYTHON) -m capmeter.model_sweep build/model/runs build/model
+
+noise-check: layout
+	$(SIGNOFF) sim benches/model/outside_ci.toml noisecheck --corner tt --at cx_step=50f --samples 0 --out build/model/noise_check

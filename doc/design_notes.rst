@@ -243,3 +243,36 @@ Mismatch spread of dC at ff_hot
    (-2.4 to +1.9 fF at -50 fF, 5 samples with other draws), and a longer select
    NMOS leaks more at this length (9.6 nA at 0.2 um), so the select gate stays
    as it is for now.
+
+
+Model, sequencer and co-simulation
+----------------------------------
+
+Phase capacitance deck without an operating point at ss_cold
+   The model's phase-capacitance deck (``benches/model/phases.sp``) held RAMP
+   near 0 V with its probe, and the operating point failed at ss_cold. The probe
+   now starts at mid-ramp and sweeps up and down through 0.05, 0.15 and 0.25 V.
+
+Noise runs that ignored their seed
+   ngspice keeps the first seed option it reads, so the seeded comparator runs
+   of ``make noise-check`` took the header's seed and repeated one draw. The
+   model's deck assembly now drops the header's seed when a run sets its own.
+
+Solver stall on the noise source
+   Steps of the trrandom source that fell on the corner of the input ramp
+   stalled the solver. The source's steps are offset by a third of a step.
+
+dC error and supply current with the sequencer's shorter phases
+   With the sequencer the phases are 1.3 to 1.6 us apart instead of the PWL
+   bench's 2.6 us, because START falls 2 to 3 cycles after STOP. At tt and
+   +50 fF the dC error moved from +0.20 to +0.32 fF and the supply current from
+   38.1 to 41.3 uA (``frontend``, extracted array). The PWL bench with its START
+   window cut to 0.7 us gave +0.351 fF and 41.7 uA, so both moves follow the
+   phase spacing and not the co-simulation. The supply current is now averaged
+   over one measurement, from the first START to DONE.
+
+Edges printed to seven digits
+   meas prints times to seven digits, which is 0.1 ns at 100 us, so the
+   full-length run's edges were too coarse for dC. The front end now measures
+   each phase's START to STOP interval with trig and targ, and checks that it
+   ends on that phase's STOP edge.

@@ -49,8 +49,8 @@ the benches; no limit of the specification was eased.
      - The sequencer raises READY 1024 cycles after reset and ignores GO before
        it. The bias settles within 50 us. C_f is referred to VDD so the units
        start off.
-     - ``startup`` (``bias_startup``). The warm-up is covered once the sequencer
-       exists.
+     - ``startup`` (``bias_startup``); ``seqbench`` (``sequencer_bench``: READY
+       at the 1024th edge, GO before it ignored)
    * - R5
      - With VBPC's sink cascoded and fed from the cascoded branch, zero current is
        a valid bias state, left only through leakage.
@@ -65,12 +65,14 @@ the benches; no limit of the specification was eased.
      - RAMP is the non-inverting input. STOP is high while RAMP is above VREF and
        must be low at every START.
      - ``frontend`` fails its run when STOP is high at a START
-       (``stop_at_start0..2``)
+       (``stop_at_start0..2``); ``seqbench`` (``sequencer_bench``: ERR on STOP
+       high at START, planted fault ``err_on_stuck_stop``)
    * - R7
      - A 64-cycle timeout is shorter than t1 at code 1.
      - minor
      - 256 cycles (25.6 us).
-     - Covered once the sequencer exists (its bench).
+     - ``seqbench`` (``sequencer_bench``: code-1 ramps of 11 to 15.4 us complete,
+       a missing STOP times out after 256 cycles)
    * - R8
      - A 0.25 um wide unit at L = 10 um has 2.1% current mismatch.
      - minor
@@ -160,6 +162,17 @@ findings changed the benches and the sign-off configuration.
        misses. A filter resistor drawn ten times too long is planted as a fault.
      - ``startup`` (``bias_current``; fault ``bias_filter_long`` on
        ``bias_startup``)
+   * - R16
+     - Co-simulating the product's warm-up of 1024 cycles (102 us) with 0.5 ns
+       steps costs about 15 CPU-minutes a front-end run, and about 40 such runs
+       would put CI above 75 minutes.
+     - blocking
+     - WARMUP is a parameter of the sequencer, 1024 in the product. The
+       co-simulated front end sets 4 and starts from its operating point with the
+       bias settled. One run with the product's warm-up is a make target
+       (``make frontend-full``), outside CI.
+     - ``seqbench`` (``sequencer_bench``: READY at the 1024th edge);
+       ``frontend`` with the sequencer at every corner; CI time in the README
    * - R17
      - The phase capacitances came from AC passes that alter the front end's phase
        sources. Driven by the sequencer, RST would be high and every far-net
@@ -176,6 +189,17 @@ findings changed the benches and the sign-off configuration.
        extracted unit.
      - ``dac`` (``dnl``, ``inl``, ``dac_source_margin``,
        ``dac_cascode_margin`` on the extracted array)
+   * - R19
+     - ``model_agreement`` can't catch a wrong model, because the ratio cancels
+       every term to under 0.1 fF at +50 fF. The plan's lag term was wrong in
+       sign and dimension, and Q_k left out the step at START.
+     - serious
+     - The model bench prints t0, t1 and t2 of the model less the transistors',
+       held by rows of our own within 2 ns at tt. lag_k = -Ron C_far^2/C_k, Q_k
+       holds the release and START charges, and the comparator is characterised
+       from 0.06 to 2.0 V/us, beyond the 0.08 to 1.46 V/us that the sweeps reach.
+     - ``model`` (``model_agreement``, ``model_t0``, ``model_t1``,
+       ``model_t2``)
    * - R20
      - The cmpdelay bench biased the comparator from an ideal 2 uA at every
        corner, while in the IP VBPCMP follows I_REF = (VDD - VSG)/R_ext.

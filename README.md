@@ -108,7 +108,30 @@ At ff_hot one sample gives +1.13 and +0.94 fF at the two steps, an offset common
 We attribute the spread at ff_hot to the off-state leakage of the deselected select gates, which is 3.1 nA for one 3.3 um NMOS with 0.3 V across it at ff and 85 C and differs from path to path under mismatch; a 0.55 nA difference between the paths moves dC by about 1 fF.
 That attribution rests on this estimate and has not been confirmed by a run.
 
-The specification's main function rows hold with the sequencer absent: the phases come from the bench by PWL through kit buffers.
+The results above were taken with the phases driven by PWL sources through kit buffers.
+The frontend bench now takes them from the sequencer's RTL through d_cosim (Icarus), and the figures below come from `signoff sim signoff/capmeter.toml frontend --corner CORNER --at cx_step=STEP --samples 0` on the working tree, not from a CI run (the PWL column from the same command on the previous PWL deck).
+CLK (10 MHz) reaches the sequencer through a kit buffer, its outputs reach the phase pins through bridges with 2 ns edges, 1 kOhm and kit buffers, and STOP is fed back from the pin.
+A tester model in the bench's wrapper (benches/cosim/frontend_cosim.sv) raises GO for one cycle after READY.
+The warm-up is set to 4 cycles in place of the product's 1024, and the run starts from its operating point with the bias settled, since the start-up row covers the settling after power-up.
+Every run compiles the RTL with iverilog in its own run folder.
+
+| Figure, +50 fF | PWL phases, tt | sequencer, tt | sequencer, ss_cold |
+|---|---|---|---|
+| t0, t1, t2 | 412.9, 563.0, 578.1 ns | 412.9, 563.0, 578.2 ns | 537.5, 752.0, 752.4 ns |
+| dC error | +0.200 fF | +0.320 fF | +0.496 fF |
+| supply current | 38.1 uA | 41.3 uA | 29.5 uA |
+| CPU time of one run | 99 s | 103 s | 301 s (at -50 fF) |
+
+At tt the dC error is +0.463, +0.391 and +0.320 fF at -50, 0 and +50 fF, 0.12 to 0.16 fF above the PWL figures. At ss_cold it is +0.609 and +0.496 fF at -50 and +50 fF, and one run at ff_hot and +50 fF gives +0.198 fF, again 0.12 to 0.16 fF above the CI figures.
+The sequencer sets the phases closer together than the PWL sources did (1.3 to 1.6 us from START to START, against 2.6 us, because START now falls 2 to 3 cycles after STOP).
+The PWL bench run once with its START window cut from 2 to 0.7 us, so that its phases are 1.3 us apart, gives +0.351 fF and 41.7 uA at tt and +50 fF, so both changes follow the shorter phases and not the co-simulation.
+The supply current is averaged from the first START rise to DONE, which is one measurement as the sequencer runs it, where the PWL bench averaged to the end of its third 2.6 us phase.
+With START held for 2 us a phase, STOP was high for about 60% of that window, against 20% now, and solving the two runs for the two states gives about 8 uA more supply current while STOP is low (an estimate, not measured on its own).
+
+The full-length run with the product's warm-up of 1024 cycles (`make frontend-full`, tt, +50 fF) starts the first ramp at 103.05 us and took 29 minutes of CPU, against 103 s for a run with 4 cycles.
+Its crossing times and supply current (41.3 uA) agree with the 4-cycle run's.
+ngspice prints an edge at 100 us to 0.1 ns only, so its dC error of +0.38 fF is uncertain by about 0.3 fF.
+
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
 
 ## DAC array layout
@@ -150,7 +173,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Running
 
-The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3.11 with the packages in `requirements.txt`.
+The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngspice's d_cosim), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3.11 with the packages in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
@@ -158,6 +181,9 @@ The tools are ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff
 | `make layout` | writes build/gds/dac_array.gds from layout/dac_array.py |
 | `make sizing` | builds the gm/ID tables into build/gmid and runs the sizing scripts, which print the sizes in the cells |
 | `make crossings` | each block's shortest bench at the four crossings of the corners, outside CI; writes doc/crossings.rst |
+| `make frontend-full` | the front end at tt and +50 fF with the sequencer's full warm-up of 1024 cycles, outside CI (about 30 min of CPU) |
+| `make model-sweep` | the model's block runs at tt, ss_cold and ff_hot, then the model's dC error and noise over steps of -100 to +100 fF and codes 4 to 31, outside CI; writes build/model/sweep.csv and sweep_table.rst |
+| `make noise-check` | 64 seeded transients of the comparator with its input noise at tt, against the noise estimate's band, outside CI |
 | `make test` | pytest on the measurement code, the netlists and the crossing table |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
@@ -168,17 +194,18 @@ One front-end run (three ramps) takes about 100 s of CPU on one thread at tt, ff
 The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest and both sign-off runs, the three planted faults included) took 19 min 8 s and 21 min 52 s on 8 cores in two runs (commits 44fdd00 and 8361fb2, equal figures), 148 and 168 min of CPU.
 Most of it is the front end's 40 runs (nominal and mismatch) and the dac bench's 63.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU.
+With the sequencer co-simulated, a front-end run took 103 s of CPU at tt, 113 s at ff_hot and 301 s at ss_cold (the whole `signoff sim` command), so the CI figures above should hold, though CI has not been rerun.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench; benches/cosim holds the sequencer's wrapper for the frontend bench |
 | capmeter/ | measurement code: dC recovery, the benches' post-processing |
 | sizing/ | gm/ID tables from ngspice sweeps, and the sizing scripts |
 | layout/ | the gdstk script of the DAC array, and the script of its picture |
 | signoff/ | the sign-off configurations, the locked limits' copies, and the pending list |
 | crossings/ | the crossing runs' corners, script and table generator (outside CI) |
 | tests/ | pytest cases; tests/cases holds input records, tests/faults the planted faults |
-| doc/ | the design review table, the design notes, the crossing table and the layout picture |
+| doc/ | the design review table, the design notes, the model note, the crossing table and the layout picture |
