@@ -13,10 +13,9 @@ all: frontend
 frontend: layout
 	$(SIGNOFF) sim $(CONFIG) frontend --corner $(CORNER) --at cx_step=-50f,0,50f --samples 0 -j 3
 
-# The product's warm-up of 1024 cycles, once at tt, outside CI. vdd is given so that
-# the low-supply row's point is not run as well.
+# The product's warm-up of 1024 cycles, once at tt, outside CI
 frontend-full: layout
-	$(SIGNOFF) sim $(CONFIG) frontend --corner tt --at cx_step=50f --at vdd=1.2 --at warmup=1024 --samples 0 --out build/signoff/frontend-full
+	$(SIGNOFF) sim benches/outside_ci.toml frontendfull --corner tt --at cx_step=50f --at warmup=1024 --samples 0 --out build/signoff/frontend-full
 
 # SIZING
 tables:
@@ -76,9 +75,9 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model-sweep: layout
 	rm -rf build/model/runs
 	for corner in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim benches/model/outside_ci.toml modelblocks --corner $$corner --at cx_step=50f --samples 0 --out build/model/runs/$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/outside_ci.toml modelblocks --corner $$corner --at cx_step=50f --samples 0 --out build/model/runs/$$corner || exit 1; \
 	done
 	$(PYTHON) -m capmeter.model_sweep build/model/runs build/model
 
 noise-check: layout
-	$(SIGNOFF) sim benches/model/outside_ci.toml noisecheck --corner tt --at cx_step=50f --samples 0 --out build/model/noise_check
+	$(SIGNOFF) sim benches/outside_ci.toml noisecheck --corner tt --at cx_step=50f --samples 0 --out build/model/noise_check

@@ -1,6 +1,12 @@
 SuccessiveRampCapMeter front end, three ramps at code 20 run by the sequencer, with the MEMS model stepped by cx_step
 .include ../cells/capmeter.spice
 
+* Some mismatch draws at ss_cold leave nodes held by off devices alone, and the
+* operating point then fails with every node at nan, gmin stepping or not. A 1 TOhm
+* shunt on every node settles it. At RAMP it draws 0.3 pA at the threshold, a current
+* that depends on the ramp voltage alone and so cancels in the ratio.
+.option rshunt=1e12
+
 .param cx_step=0
 .param rext=338k
 .param cp=1p croute=100f cx0=500f

@@ -276,3 +276,14 @@ Edges printed to seven digits
    full-length run's edges were too coarse for dC. The front end now measures
    each phase's START to STOP interval with trig and targ, and checks that it
    ends on that phase's STOP edge.
+
+Operating point lost under mismatch at ss_cold
+   With the sequencer's clock buffer in the front-end deck the mismatch draws
+   moved, and two of the five samples at ss_cold failed their operating point
+   with every node at nan, at both steps. The same draws failed with the
+   sequencer replaced by static sources, and with gmin stepping, a larger gmin
+   or a degree more temperature, so the cause lies in the analog netlist. The
+   nodes held by off devices alone (the dummy units' inner nodes among them)
+   are the likely cause, which we have not confirmed node by node. A 1 TOhm
+   shunt on every node (``.option rshunt=1e12`` in the deck) let both samples
+   converge, and moved the dC error at tt and +50 fF by 0.002 fF.

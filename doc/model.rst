@@ -124,7 +124,7 @@ Comparator noise: transient check
 ---------------------------------
 
 Devices are silent in a transient, so ``make noise-check``
-(``signoff sim benches/model/outside_ci.toml noisecheck --corner tt
+(``signoff sim benches/outside_ci.toml noisecheck --corner tt
 --at cx_step=50f``, ``capmeter/noise_check.py`` with
 ``benches/model/comparator_noise.sp``) runs the block decks for the phase-1
 slope and the spectra, then puts the comparator's input noise back as a seeded
@@ -163,7 +163,7 @@ Sweep over step and code
 ------------------------
 
 ``make model-sweep`` runs the block decks alone at tt, ss_cold and ff_hot
-(``signoff sim benches/model/outside_ci.toml modelblocks --corner CORNER
+(``signoff sim benches/outside_ci.toml modelblocks --corner CORNER
 --at cx_step=50f``), then ``capmeter/model_sweep.py`` sweeps the step from -100
 to +100 fF in 25 fF steps and the code from 4 to 31. It writes
 ``build/model/sweep.csv`` and ``build/model/sweep_table.rst``. The error is the
