@@ -81,3 +81,10 @@ model-sweep: layout
 
 noise-check: layout
 	$(SIGNOFF) sim benches/outside_ci.toml noisecheck --corner tt --at cx_step=50f --samples 0 --out build/model/noise_check
+
+# DATASHEET from the last signoff run of the front end and the model's sweep; name both runs,
+# for example RUN_LABEL="clean-clone CI run of commit abc1234"
+.PHONY: datasheet
+datasheet:
+	@[ -n "$(RUN_LABEL)" ] && [ -n "$(SWEEP_LABEL)" ] || { echo "make datasheet needs RUN_LABEL and SWEEP_LABEL" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --run build/signoff/capmeter --label "$(RUN_LABEL)" --sweep-label "$(SWEEP_LABEL)"

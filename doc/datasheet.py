@@ -126,7 +126,7 @@ def plot_ramps(params, measured, label, target):
     axes.set_xlabel("time from START (ns)")
     axes.set_ylabel("RAMP (mV)")
     axes.legend(fontsize=7)
-    axes.set_title(f"Ramps at tt, +50 fF: model lines, STOP of the model dotted, transistors x ({label})", fontsize=8)
+    axes.set_title(f"Ramps at tt, +50 fF (lines and dotted STOP: model, x: transistors)\n{label}, extracted array", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=100)
@@ -142,7 +142,7 @@ def plot_model_check(model, label, target):
     axes.axhline(-2, color="k", lw=0.8, ls="--")
     axes.set_ylabel("model less transistors (ns)")
     axes.set_ylim(-2.5, 2.5)
-    axes.set_title(f"Model against transistors at tt, +50 fF; dC agreement {model['agreement_ff']:+.2f} fF ({label})",
+    axes.set_title(f"Model against transistors at tt, +50 fF, dC agreement {model['agreement_ff']:+.2f} fF\n{label}, extracted array",
                    fontsize=8)
     axes.grid(axis="y", alpha=0.3)
     figure.tight_layout()
@@ -238,6 +238,17 @@ DIAGRAM = """\
       [sequencer] <-- CLK, RST_N, GO; READY, DONE, ERR to the tester"""
 
 
+SEQUENCER_ROWS = (
+    ("Setup slack, slow (ns)", "at least 0", "sequencer_setup_slow", 2),
+    ("Hold slack, slow (ns)", "at least 0", "sequencer_hold_slow", 3),
+    ("Setup slack, fast (ns)", "at least 0", "sequencer_setup_fast", 2),
+    ("Hold slack, fast (ns)", "at least 0", "sequencer_hold_fast", 3),
+    ("Routing violations", "none", "sequencer_route", 0),
+    ("Failed checks of the testbench", "none", "sequencer_bench", 0),
+    ("Outputs unknown after reset", "none", "sequencer_reset", 0),
+)
+
+
 def fmt(value, digits=2, sign=False):
     return f"{value:+.{digits}f}" if sign else f"{value:.{digits}f}"
 
@@ -271,7 +282,7 @@ def document(data, label, sweep_label, sweep_rows):
     add("")
     rows = []
     rows.append(("Capacitance noise per ramp (fF rms)", "at most 1.5",
-                 *(fmt(corners[c]["noise"]) for c in CORNERS), "noise, estimate"))
+                 *(fmt(corners[c]["noise"], 3) for c in CORNERS), "noise, estimate"))
     rows.append(("dC error at -50, 0, +50 fF, worst (fF)", "within 4",
                  *(fmt(worst(corners[c]["dc_error"]), 3, True) for c in CORNERS), "frontend"))
     rows.append(("dC error under mismatch, worst of 10 (fF)", "within 4",
@@ -282,7 +293,8 @@ def document(data, label, sweep_label, sweep_rows):
                  *(fmt(corners[c]["delay_change"]) for c in CORNERS), "cmpdelay, schematic"))
     rows.append(("Bias settling after power-up (us)", "at most 50",
                  *(fmt(corners[c]["startup"], 1) for c in CORNERS), "startup"))
-    rows.append(("Supply current, code 20 (uA)", "at most 45", fmt(data["supply"], 1), "", "", "frontend"))
+    rows.append(("Supply current, code 20, one measurement (uA)", "at most 45", fmt(data["supply"], 1), "", "",
+                 "frontend"))
     rows.append(("Model less transistors, dC at +50 fF (fF)", "within 1.5", fmt(data["agreement"], 3, True), "", "",
                  "model"))
     add(table(("Figure", "Limit", "tt", "ss_cold", "ff_hot", "Bench"), rows))
@@ -331,6 +343,13 @@ def document(data, label, sweep_label, sweep_rows):
     add("")
     add("The table gives START to STOP of each phase at +50 fF and code 20. The tester resolves about 0.3 ns")
     add("per fF at this code.")
+    add("")
+    add("The sequencer is synthesised and routed by the kit's stock OpenROAD flow at 10 MHz, and timed at the")
+    add("slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate:")
+    add("")
+    rows = [(name, limit, fmt(row_values(data["values"], row, "tt")[0], digits))
+            for name, limit, row, digits in SEQUENCER_ROWS]
+    add(table(("Figure", "Limit", "Value"), rows))
     add("")
 
     add("DAC transfer")
@@ -404,7 +423,7 @@ def document(data, label, sweep_label, sweep_rows):
     add("each from .noise. dC takes three ramps, so its noise is larger than one ramp's and falls with the")
     add("square root of the number of measurements averaged.")
     add("")
-    rows = [(c, fmt(corners[c]["noise"]), *(fmt(value * 1e15) for value in corners[c]["noise_dc"])) for c in CORNERS]
+    rows = [(c, fmt(corners[c]["noise"], 3), *(fmt(value * 1e15) for value in corners[c]["noise_dc"])) for c in CORNERS]
     add(table(("Corner", "Per ramp (fF rms)", *(f"dC, {count} averaged" for count in AVERAGES)), rows))
     add("")
     add("The per-ramp figures are the noise bench's (phase 1, schematic estimate with the extracted array),")

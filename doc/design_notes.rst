@@ -242,7 +242,10 @@ Mismatch spread of dC at ff_hot
    attempt at 0.5 um for the far-side reset NMOS left the spread as large
    (-2.4 to +1.9 fF at -50 fF, 5 samples with other draws), and a longer select
    NMOS leaks more at this length (9.6 nA at 0.2 um), so the select gate stays
-   as it is for now.
+   as it is for now. With the sequencer's clock buffer in the deck the draws
+   moved, and the CI run of commit 586b407 gives a sigma of 1.03 fF at ff_hot
+   with a worst sample of +2.15 fF (0.14 and 0.16 fF at tt and ss_cold), still
+   within the 4 fF limit.
 
 
 Model, sequencer and co-simulation

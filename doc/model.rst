@@ -83,8 +83,8 @@ spectra, gm         noise.sp                    .noise of the array with its bia
 Terms at tt
 -----------
 
-From ``signoff sim signoff/capmeter.toml model --corner tt --at cx_step=50f``
-(code 20, +50 fF). The model's parameters come from the block decks above;
+From the ``model`` bench in the clean-clone CI run of commit 586b407 (tt,
+code 20, +50 fF). The model's parameters come from the block decks above;
 the transistor figures are the whole front end with the extracted DAC array and
 the other blocks as schematics.
 
@@ -100,25 +100,25 @@ Q_release, Q_start (fC)        -0.19,     -0.18,     -0.18,
 C_far (fF)                     115.7      615.4      665.7
 lag_k (ns)                     -0.004     -0.077     -0.087
 Model t_k (ns)                 412.24     562.43     577.52
-Transistors t_k (ns)           412.95     563.03     578.21
-Model less transistors (ns)    -0.71      -0.60      -0.69
+Transistors t_k (ns)           412.90     562.97     578.15
+Model less transistors (ns)    -0.67      -0.54      -0.63
 Noise per ramp (fF rms)        1.01       1.24       1.26
 =============================  =========  =========  =========
 
 The common parameters are V_th = 299.78 mV, I_0 = 1.0010 uA with
 g = -0.02 nS, Ron = 369 Ohm on each select path and Cref = 499.77 fF. The
-model's dC is 50.209 fF against the transistors' 50.548 fF, so
+model's dC is 50.209 fF against the transistors' 50.553 fF, so
 ``agreement_ff`` is -0.34 fF. The row ``model_agreement`` holds it within
 1.5 fF, and the project rows ``model_t0`` to ``model_t2`` hold each time within
-2 ns. The three times are 0.6 to 0.7 ns early together, which the ratio cancels.
+2 ns. The three times are 0.54 to 0.67 ns early together, which the ratio cancels.
 The 0.09 ns left between t2 - t1 of the model and of the transistors is what
 gives the 0.34 fF, and is not one of the modelled terms.
 
 The phase-1 noise terms are 0.29 fF reset, 0.85 fF DAC, 0.28 fF bias filter and
-0.80 fF comparator over a 75 MHz band, 1.24 fF in all, close to the 1.23 fF
-that the ``noise`` bench gives for phase 1. The noise of dC from three ramps is 1.86 fF rms, 0.46 fF for
-an average of 16 measurements and 0.23 fF for 64. The command took 3.8 minutes of
-CPU, of which the front end is about 100 s.
+0.80 fF comparator over a 75 MHz band, 1.24 fF in all, as the ``noise`` bench gives for phase 1
+(1.239 fF). The noise of dC from three ramps is 1.86 fF rms, 0.46 fF for
+an average of 16 measurements and 0.23 fF for 64. One run of the command at tt
+took 3.8 minutes of CPU, of which the front end is about 100 s.
 
 Comparator noise: transient check
 ---------------------------------

@@ -61,20 +61,28 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 44fdd00.
-The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches); the other blocks are schematics with estimated wire loads between them.
+Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 586b407, which ended SIGNOFF PASS for both configurations.
+The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
+The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
 The dnl and inl rows run 20 fixed-seed mismatch samples at each corner, and the front end's mismatch row 5 samples at each corner and step.
+The datasheet (doc/datasheet.rst) carries the error budget, the noise with averaging and Cref's tolerance.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| dC error, -50 / 0 / +50 fF | within 4 fF | +0.304 / +0.255 / +0.200 | +0.478 / +0.432 / +0.376 | +0.162 / +0.108 / +0.041 | frontend | extracted array |
-| supply current, code 20 | at most 45 uA | 38.1 | | | frontend | extracted array |
-| capacitance noise per ramp | at most 1.5 fF rms | 1.24 | 1.17 | 1.32 | noise | extracted array, estimate |
+| dC error, -50 / 0 / +50 fF | within 4 fF | +0.460 / +0.392 / +0.325 | +0.605 / +0.556 / +0.493 | +0.310 / +0.263 / +0.192 | frontend | extracted array |
+| supply current, code 20, one measurement | at most 45 uA | 41.3 | | | frontend | extracted array |
+| capacitance noise per ramp | at most 1.5 fF rms | 1.239 | 1.166 | 1.315 | noise | extracted array, estimate |
 | bias start-up settling | at most 50 us | 20.9 | 30.5 | 13.6 | startup | extracted array |
 | DAC DNL, worst of 20 samples | within 0.5 LSB | 0.082 | 0.098 | 0.072 | dac | extracted array |
 | DAC INL, worst of 20 samples | within 0.75 LSB | 0.046 | 0.056 | 0.040 | dac | extracted array |
 | comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.14 | 1.26 | 1.06 | cmpdelay | schematic |
+| model less transistors, dC at +50 fF | within 1.5 fF | -0.343 | | | model | model; extracted array |
+| sequencer testbench failures | none | 0 | | | seqbench | RTL |
+| sequencer outputs unknown after reset | none | 0 | | | seqreset | RTL |
+| sequencer setup slack, slow / fast | at least 0 ns | 9.31 / 9.71 | | | seqflow | routed |
+| sequencer hold slack, slow / fast | at least 0 ns | 0.426 / 0.149 | | | seqflow | routed |
+| sequencer routing violations | none | 0 | | | seqflow | routed |
 | stretch: dC error | within 1.5 fF | met | met | met | frontend | extracted array |
 | stretch: noise at tt | at most 0.7 fF rms | 1.24 (missed) | | | noise | extracted array, estimate |
 
@@ -82,8 +90,9 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.340 | +0.541 | +1.129 | frontend |
-| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.096 | frontend |
+| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.568 | +0.754 | +2.149 | frontend |
+| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.245 | frontend |
+| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -0.67, -0.54, -0.63 | | | model |
 | far net REFTOP less Cref, against DUMTOP | within 0.3 fF | -0.004 | -0.005 | -0.033 | farnets |
 | far net CX less Cx, against DUMTOP | within 0.3 fF | -0.004 | -0.006 | -0.038 | farnets |
 | Cref from the circuit's capacitor less a copy's AC value | within 0.05 fF | 0.0000 | -0.0004 | 0.0000 | farnets |
@@ -91,7 +100,7 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | select and reset on-resistance | at most 2 kOhm | 369 | 768 | 281 | switches |
 | drive overlap at START (make before break) | at least 0 ps | 126 | 205 | 86 | switches |
 | drive overlap at STOP (make before break) | at least 0 ps | 50 | 108 | 25 | switches |
-| D lines after STOPI falls back, START high | at most 100 mV | 0.00003 | | 0.0009 | switches |
+| D lines after STOPI falls back, START high | at most 100 mV | 0.00005 | 0.00003 | 0.0009 | switches |
 | comparator decision time at 0.67 V/us | at most 10 ns | 8.50 | 9.31 | 7.48 | cmpdelay |
 | comparator tail VSD less VDsat | at least 50 mV | 381 | 218 | 553 | cmpdelay |
 | DAC source margin at the steering node | at least 50 mV | 205 | 127 | 285 | dac |
@@ -99,38 +108,35 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | array current at code 20 after start-up | 650 to 1500 nA | 1001 | 769 | 1244 | startup |
 | bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 0 | 0 / 0 | biasstep |
 
-At tt the ramps take t0 = 411 ns, t1 = 562 ns and t2 = 577 ns at +50 fF (frontend, extracted array).
-The noise terms at ff_hot, the worst corner, are 0.31 fF reset kT/C, 0.85 fF DAC current, 0.26 fF bias filter and 0.92 fF comparator, which leaves 0.19 fF against the limit and 0.04 fF under the 1.35 fF target of the plan.
-At tt and ss_cold the totals are 1.24 and 1.17 fF.
+The planted faults were each caught: `comparator_pair_wide` fails cmp_delay_change, `bias_filter_long` fails bias_startup, `select_gates_narrow` fails switch_ron (it moves the model's Ron and lag terms), and `err_on_stuck_stop` fails sequencer_bench; `dac_out_via_missing` fails the array's LVS.
 
-Under mismatch the dC error spreads with a sigma of 0.07 fF at tt, 0.08 fF at ss_cold and 0.52 fF at ff_hot (5 samples at each of -50 and +50 fF).
-At ff_hot one sample gives +1.13 and +0.94 fF at the two steps, an offset common to both.
+At tt the ramps take t0 = 412.9 ns, t1 = 563.0 ns and t2 = 578.2 ns at +50 fF (frontend, extracted array).
+The noise terms at ff_hot, the worst corner, are 0.31 fF reset kT/C, 0.85 fF DAC current, 0.26 fF bias filter and 0.92 fF comparator, which leaves 0.19 fF against the limit.
+
+Under mismatch the dC error spreads with a sigma of 0.14 fF at tt, 0.16 fF at ss_cold and 1.03 fF at ff_hot (5 samples at each of -50 and +50 fF); the worst sample at ff_hot is +2.15 fF, against the 4 fF limit and a 1 fF target of the plan.
+Adding the sequencer's clock buffer to the deck moved the mismatch draws, so these samples are not those of earlier runs (sigma 0.52 fF and worst +1.13 fF at ff_hot then).
 We attribute the spread at ff_hot to the off-state leakage of the deselected select gates, which is 3.1 nA for one 3.3 um NMOS with 0.3 V across it at ff and 85 C and differs from path to path under mismatch; a 0.55 nA difference between the paths moves dC by about 1 fF.
 That attribution rests on this estimate and has not been confirmed by a run.
 
-The results above were taken with the phases driven by PWL sources through kit buffers.
-The frontend bench now takes them from the sequencer's RTL through d_cosim (Icarus), and the figures below come from `signoff sim signoff/capmeter.toml frontend --corner CORNER --at cx_step=STEP --samples 0` on the working tree, not from a CI run (the PWL column from the same command on the previous PWL deck).
+### Co-simulation
+
 CLK (10 MHz) reaches the sequencer through a kit buffer, its outputs reach the phase pins through bridges with 2 ns edges, 1 kOhm and kit buffers, and STOP is fed back from the pin.
-A tester model in the bench's wrapper (benches/cosim/frontend_cosim.sv) raises GO for one cycle after READY.
+A tester model in the bench's wrapper (benches/cosim/frontend_cosim.sv) releases RST_N at 20 ns and raises GO for one cycle once READY is high.
 The warm-up is set to 4 cycles in place of the product's 1024, and the run starts from its operating point with the bias settled, since the start-up row covers the settling after power-up.
-Every run compiles the RTL with iverilog in its own run folder.
+Every run compiles the RTL with iverilog in its own run folder, and the tester's intervals are measured from START to STOP at the IP's pins.
 
-| Figure, +50 fF | PWL phases, tt | sequencer, tt | sequencer, ss_cold |
-|---|---|---|---|
-| t0, t1, t2 | 412.9, 563.0, 578.1 ns | 412.9, 563.0, 578.2 ns | 537.5, 752.0, 752.4 ns |
-| dC error | +0.200 fF | +0.320 fF | +0.496 fF |
-| supply current | 38.1 uA | 41.3 uA | 29.5 uA |
-| CPU time of one run | 99 s | 103 s | 301 s (at -50 fF) |
+Against the earlier PWL phases, the sequencer runs the phases closer together (1.3 to 1.6 us from START to START, against 2.6 us), because START now falls 2 to 3 cycles after STOP.
+That moved the dC error at tt and +50 fF from +0.20 to +0.32 fF and the supply current from 38.1 to 41.3 uA; the PWL bench with its phases 1.3 us apart gave +0.351 fF and 41.7 uA, so both moves follow the shorter phases and not the co-simulation (`signoff sim ... frontend --corner tt --at cx_step=50f` on both decks, working tree).
+The supply current is averaged over one measurement, from the first START to DONE.
 
-At tt the dC error is +0.463, +0.391 and +0.320 fF at -50, 0 and +50 fF, 0.12 to 0.16 fF above the PWL figures. At ss_cold it is +0.609 and +0.496 fF at -50 and +50 fF, and one run at ff_hot and +50 fF gives +0.198 fF, again 0.12 to 0.16 fF above the CI figures.
-The sequencer sets the phases closer together than the PWL sources did (1.3 to 1.6 us from START to START, against 2.6 us, because START now falls 2 to 3 cycles after STOP).
-The PWL bench run once with its START window cut from 2 to 0.7 us, so that its phases are 1.3 us apart, gives +0.351 fF and 41.7 uA at tt and +50 fF, so both changes follow the shorter phases and not the co-simulation.
-The supply current is averaged from the first START rise to DONE, which is one measurement as the sequencer runs it, where the PWL bench averaged to the end of its third 2.6 us phase.
-With START held for 2 us a phase, STOP was high for about 60% of that window, against 20% now, and solving the two runs for the two states gives about 8 uA more supply current while STOP is low (an estimate, not measured on its own).
+The run with the product's warm-up of 1024 cycles (`make frontend-full`, tt, +50 fF, on commit 586b407) starts the first ramp at 103.05 us, ends with DONE high and ERR low, and gives a dC error of +0.327 fF and 41.3 uA, against +0.325 fF and 41.3 uA with the 4-cycle warm-up in CI; its crossing times agree within 1 ps.
+It took 33 min of CPU (user time of the command, part of it beside a CI run), against about 100 s for a run with 4 cycles.
 
-The full-length run with the product's warm-up of 1024 cycles (`make frontend-full`, tt, +50 fF) starts the first ramp at 103.05 us and took 29 minutes of CPU, against 103 s for a run with 4 cycles.
-Its crossing times and supply current (41.3 uA) agree with the 4-cycle run's.
-ngspice prints an edge at 100 us to 0.1 ns only, so its dC error of +0.38 fF is uncertain by about 0.3 fF.
+### Model and sequencer
+
+The model (doc/model.rst) predicts t0, t1 and t2 at tt within 0.54 to 0.67 ns of the transistors and dC within 0.34 fF, from block runs at the corner; the ratio cancels the common 0.6 ns.
+Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 0.2 fF at the three corners (`make model-sweep`).
+The sequencer (doc/sequencer.rst) is 219 cells after the stock flow, with 9.3 ns of setup slack at the slow corner, all of it on STOP's 10 ns bound to its synchroniser.
 
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
 
@@ -173,7 +179,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Running
 
-The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngspice's d_cosim), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3.11 with the packages in `requirements.txt`.
+The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngspice's d_cosim), Yosys and OpenROAD with the ORFS flow in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3.11 with the packages in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
@@ -184,28 +190,32 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 | `make frontend-full` | the front end at tt and +50 fF with the sequencer's full warm-up of 1024 cycles, outside CI (about 30 min of CPU) |
 | `make model-sweep` | the model's block runs at tt, ss_cold and ff_hot, then the model's dC error and noise over steps of -100 to +100 fF and codes 4 to 31, outside CI; writes build/model/sweep.csv and sweep_table.rst |
 | `make noise-check` | 64 seeded transients of the comparator with its input noise at tt, against the noise estimate's band, outside CI |
-| `make test` | pytest on the measurement code, the netlists and the crossing table |
+| `make seqbench`, `make seqreset` | the sequencer's self-checking testbench and its reset test in Icarus |
+| `make seqflow` | the stock ORFS flow on the sequencer, with its slacks at the slow and fast corners |
+| `make datasheet` | writes doc/datasheet.rst and doc/figures from build/signoff/capmeter (after `make check`) and the sweep of `make model-sweep`; RUN_LABEL and SWEEP_LABEL name the two runs |
+| `make test` | pytest on the measurement code, the model, the netlists, the flow's report reader and the crossing table |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `.ci/run` installs what it uses and calls `make tables`, `make layout` and `make check`.
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
-One front-end run (three ramps) takes about 100 s of CPU on one thread at tt, ff_hot and ss_cold at 85 C, and 306 s at ss, 1.08 V and -40 C with bcs passives (crossing runs).
-The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest and both sign-off runs, the three planted faults included) took 19 min 8 s and 21 min 52 s on 8 cores in two runs (commits 44fdd00 and 8361fb2, equal figures), 148 and 168 min of CPU.
-Most of it is the front end's 40 runs (nominal and mismatch) and the dac bench's 63.
-`make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU.
-With the sequencer co-simulated, a front-end run took 103 s of CPU at tt, 113 s at ff_hot and 301 s at ss_cold (the whole `signoff sim` command), so the CI figures above should hold, though CI has not been rerun.
+One co-simulated front-end run (three ramps) takes about 100 s of CPU on one thread at tt and ff_hot and 300 s at ss_cold; with the product's warm-up of 1024 cycles it took 33 min (`make frontend-full`).
+The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 21 min 29 s on 8 cores and 143 min of CPU (commit 586b407), while one more front-end run was going beside it.
+Most of it is the front end's 40 runs (nominal and mismatch), the dac bench's 63 and the model bench (about 4 min of CPU); the sequencer's flow takes about 2 min.
+`make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell |
-| benches/ | ngspice decks, one a bench; benches/cosim holds the sequencer's wrapper for the frontend bench |
-| capmeter/ | measurement code: dC recovery, the benches' post-processing |
+| benches/ | ngspice decks, one a bench; benches/cosim holds the sequencer's wrapper for the frontend bench, benches/model the model's block decks, and outside_ci.toml the runs kept out of CI |
+| capmeter/ | measurement code: dC recovery, the benches' post-processing, the model and its command bench |
 | sizing/ | gm/ID tables from ngspice sweeps, and the sizing scripts |
 | layout/ | the gdstk script of the DAC array, and the script of its picture |
 | signoff/ | the sign-off configurations, the locked limits' copies, and the pending list |
 | crossings/ | the crossing runs' corners, script and table generator (outside CI) |
 | tests/ | pytest cases; tests/cases holds input records, tests/faults the planted faults |
-| doc/ | the design review table, the design notes, the model note, the crossing table and the layout picture |
+| rtl/ | the sequencer (SystemVerilog) and, in rtl/bench, its testbenches |
+| flow/ | the stock-flow script of the sequencer, its settings and constraints |
+| doc/ | the datasheet and its generator, the model and sequencer notes, the design review table, the design notes, the crossing table and the layout picture |
