@@ -273,8 +273,9 @@ def document(data, label, sweep_label, sweep_rows):
     add("")
     add(f"Every transistor figure below comes from the {label} (the DAC array extracted from its layout, the")
     add(f"other blocks schematics with estimated wire loads, the phases run by the sequencer through co-simulation).")
-    add(f"Model figures come from the {sweep_label}. Noise figures are estimates from .noise, because ngspice")
-    add("has no periodic noise analysis.")
+    add(f"The model's figures at the three corners come from {sweep_label}, and its comparison with the")
+    add("transistors at tt from the model bench of the same CI run. Noise figures are estimates from .noise,")
+    add("because ngspice has no periodic noise analysis.")
     add("")
 
     add("Main figures")
