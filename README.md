@@ -200,7 +200,7 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
 One co-simulated front-end run (three ramps) takes about 100 s of CPU on one thread at tt and ff_hot and 300 s at ss_cold; with the product's warm-up of 1024 cycles it took 33 min (`make frontend-full`).
-The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 21 min 29 s on 8 cores and 143 min of CPU (commit 586b407), while one more front-end run was going beside it.
+The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 15 min 45 s on 8 cores and 114 min of CPU (commit 6e15f13), and 21 min 29 s and 143 min of CPU with one more front-end run going beside it (commit 586b407); the two runs gave equal figures.
 Most of it is the front end's 40 runs (nominal and mismatch), the dac bench's 63 and the model bench (about 4 min of CPU); the sequencer's flow takes about 2 min.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
 
