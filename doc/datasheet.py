@@ -1,7 +1,6 @@
 """Writes doc/datasheet.rst and its plots from a signoff run folder and the model's corner runs."""
 
 import argparse
-import math
 import statistics
 import sys
 from dataclasses import replace
@@ -19,7 +18,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).
 import figures
 from figures import CORNERS, COLOURS, RunFolderError, figures_of, read_values
 from capmeter.model import PHASES, ModelError, Parameters, at_step, dc_noise, noise_terms, predict, terms, times
-from capmeter.model_sweep import bench_cx, parameters_of
+from capmeter.model_sweep import bench_cx, parameters_of, simple_table as table
 from capmeter.recover import Edges, recover
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,13 +30,12 @@ AVERAGES = (1, 4, 16, 64)
 # MODEL ERROR BUDGET
 
 def charge_time(params, phase, with_charge, with_conductance):
-    """Time to charge C_k from Q_k/C_k to V_th with I(V) = I_0 + g V."""
-    cap = params.cap[phase]
-    v_begin = (params.q_release[phase] + params.q_start[phase]) / cap if with_charge else 0.0
-    current, conductance = params.current, params.conductance if with_conductance else 0.0
-    if abs(conductance) * params.v_th < 1e-9 * current:
-        return cap * (params.v_th - v_begin) / current
-    return cap / conductance * math.log((current + conductance * params.v_th) / (current + conductance * v_begin))
+    """The model's charge term with Q_k or the output conductance switched off."""
+    if not with_charge:
+        params = replace(params, q_release=(0.0,) * len(PHASES), q_start=(0.0,) * len(PHASES))
+    if not with_conductance:
+        params = replace(params, conductance=0.0)
+    return terms(params, phase)["charge"]
 
 
 def dc_error_of(params, cx, parts):
@@ -151,16 +149,6 @@ def plot_model_check(model, label, target):
 
 
 # TABLES
-
-def table(heads, rows):
-    cells = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(head), *(len(row[column]) for row in cells)) for column, head in enumerate(heads)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(head.ljust(width) for head, width in zip(heads, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells]
-    lines.append(rule)
-    return "\n".join(lines)
-
 
 def worst(values):
     return max(values, key=abs)
