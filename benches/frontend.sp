@@ -86,7 +86,9 @@ cstop stop 0 1p
 * the run on each of these. d_cosim loads the file when the transient starts and cannot
 * load it twice, so the deck runs one analysis only.
 shell rm -f frontend_cosim.vvp
-shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs $ROOT/benches/cosim/frontend_cosim.sv $ROOT/rtl/sequencer.sv || echo "Error: the sequencer did not compile"
+* The sequencer instantiates the kit's clock gate, so the kit's cell models are read as
+* libraries. Icarus prints a "sorry" line for each of their edge-sensitive ifnone paths.
+shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs -l $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v -l $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v $ROOT/benches/cosim/frontend_cosim.sv $ROOT/rtl/sequencer.sv || echo "Error: the sequencer did not compile"
 
 * XSPICE devices make ngspice cut trtol to 1. It is set back to ngspice's default of 7,
 * as in the benches without them, which saves about a sixth of the run's time.

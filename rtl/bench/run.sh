@@ -9,8 +9,15 @@ for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "run.sh: $tool is not installed" >&2; exit 1; }
 done
 
+cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for file in sg13g2_stdcell.v sg13g2_udp.v; do
+  [ -f "$cells/$file" ] || { echo "run.sh: the kit's cell model $cells/$file is missing" >&2; exit 1; }
+done
+
+# The kit's models are read as libraries, so only the clock gates are elaborated.
 sources=("$root/rtl/sequencer.sv" "$root/rtl/bench/frontend_model.sv" "$root/rtl/bench/$top.sv")
-iverilog -g2012 -Wall -s "$top" -o "$work/$top.vvp" "${sources[@]}" 2>"$work/$top.compile.log" || {
+iverilog -g2012 -Wall -s "$top" -o "$work/$top.vvp" -l "$cells/sg13g2_stdcell.v" -l "$cells/sg13g2_udp.v" \
+  "${sources[@]}" 2>"$work/$top.compile.log" || {
   cat "$work/$top.compile.log" >&2
   echo "run.sh: $top did not compile" >&2
   exit 1

@@ -24,6 +24,7 @@ module sequencer_tb;
     int cycle = 0;                           // rising edges since time 0
     int stop_cycle = -1;                     // edges before the last STOP rise
     int ramp_cycles [0:2];
+    int failing_phase = 0;                  // phase that times out or sees STOP stuck
     string case_name = "start-up";
 
     sequencer #(
@@ -87,7 +88,8 @@ module sequencer_tb;
     endtask
 
     // Counts the warm-up from the release, with GO pulsed in it, and checks READY at edge WARMUP exactly.
-    task automatic warm_up();
+    // With then_go, GO stays high after READY, so the first edge after READY takes it.
+    task automatic warm_up(input bit then_go);
         int edges;
         release_reset();
         for (edges = 1; edges <= WARMUP; edges++) begin
@@ -98,6 +100,8 @@ module sequencer_tb;
             else
                 expect_idle("READY at the warm-up's last edge", 1'b1, 1'b0, 1'b0);
         end
+        if (then_go)
+            return;
         go = 1'b0;
         repeat (20) begin
             @(negedge clk);
@@ -106,17 +110,19 @@ module sequencer_tb;
     endtask
 
     // One measurement from a GO pulse, checked cycle by cycle at falling edges. With hold_go,
-    // GO stays high through the measurement and is dropped in its last cycle.
-    task automatic measure(input outcome_t outcome, input bit hold_go);
+    // GO stays high through the measurement and is dropped in its last cycle. With go_now,
+    // GO is raised at once rather than a cycle later.
+    task automatic measure(input outcome_t outcome, input bit hold_go, input bit go_now);
         int phase, phases, edges, ramp, rises;
         logic e_selr, e_selx;
         bit start_due;
 
-        @(negedge clk);
+        if (!go_now)
+            @(negedge clk);
         go = 1'b1;
         @(negedge clk);
         go = hold_go;
-        phases = (outcome == FINISHED) ? 3 : 1;
+        phases = (outcome == FINISHED) ? 3 : failing_phase + 1;
         for (phase = 0; phase < 3; phase++)
             ramp_cycles[phase] = 0;
 
@@ -138,7 +144,7 @@ module sequencer_tb;
                 rises = frontend.rises;
                 start_due = 1'b1;
                 while (start_due && ramp <= TIMEOUT) begin
-                    if (outcome == TIMED_OUT)
+                    if (outcome == TIMED_OUT && phase == failing_phase)
                         start_due = ramp < TIMEOUT;
                     else
                         start_due = !(frontend.rises > rises && cycle >= stop_cycle + SYNC_EDGES);
@@ -159,8 +165,9 @@ module sequencer_tb;
                 @(negedge clk);
         end
 
-        if (outcome == TIMED_OUT && ramp_cycles[0] != TIMEOUT)
-            fail($sformatf("START high for %0d cycles at the timeout, expected %0d", ramp_cycles[0], TIMEOUT));
+        if (outcome == TIMED_OUT && ramp_cycles[failing_phase] != TIMEOUT)
+            fail($sformatf("START high for %0d cycles at the timeout, expected %0d",
+                           ramp_cycles[failing_phase], TIMEOUT));
 
         @(negedge clk);
         go = 1'b0;
@@ -190,45 +197,57 @@ module sequencer_tb;
         expect_idle("under RST_N", 1'b0, 1'b0, 1'b0);
 
         begin_case("warm-up, GO before READY ignored");
-        warm_up();
+        warm_up(1'b0);
 
         begin_case("normal measurement");
-        measure(FINISHED, 1'b0);
+        measure(FINISHED, 1'b0, 1'b0);
         $display("  ramp cycles %0d %0d %0d", ramp_cycles[0], ramp_cycles[1], ramp_cycles[2]);
 
         begin_case("back-to-back measurement");
         rises_before = frontend.rises;
-        measure(FINISHED, 1'b0);
+        measure(FINISHED, 1'b0, 1'b0);
         if (frontend.rises - rises_before != 3)
             fail($sformatf("%0d STOP rises, expected 3", frontend.rises - rises_before));
 
         begin_case("GO held through a measurement");
-        measure(FINISHED, 1'b1);
+        measure(FINISHED, 1'b1, 1'b0);
 
         begin_case("timeout, STOP never rises");
         frontend.behaviour = SILENT;
-        measure(TIMED_OUT, 1'b0);
+        measure(TIMED_OUT, 1'b0, 1'b0);
 
         begin_case("measurement after an error");
         frontend.behaviour = RAMPS;
-        measure(FINISHED, 1'b0);
+        measure(FINISHED, 1'b0, 1'b0);
 
         begin_case("ramps of code 1 at ss_cold");
         set_ramps(11030.0, 15020.0, 15410.0);
-        measure(FINISHED, 1'b0);
+        measure(FINISHED, 1'b0, 1'b0);
         $display("  ramp cycles %0d %0d %0d", ramp_cycles[0], ramp_cycles[1], ramp_cycles[2]);
         if (ramp_cycles[1] < 150)
             fail($sformatf("code-1 ramp of phase 1 lasted %0d cycles", ramp_cycles[1]));
         set_ramps(411.0, 562.0, 577.0);
 
+        // The phase counter is clocked only while it counts, so it must start the
+        // timeout from zero after a ramp that STOP ended.
+        begin_case("timeout in the Cref ramp after a Cp ramp ended by STOP");
+        set_ramps(411.0, 1.0e6, 577.0);
+        failing_phase = 1;
+        measure(TIMED_OUT, 1'b0, 1'b0);
+        failing_phase = 0;
+        set_ramps(411.0, 562.0, 577.0);
+
         begin_case("STOP high at START");
         frontend.behaviour = STUCK_HIGH;
         repeat (3) @(negedge clk);
-        measure(STUCK, 1'b0);
+        measure(STUCK, 1'b0, 1'b0);
         frontend.behaviour = RAMPS;
         repeat (3) @(negedge clk);
         if (stop !== 1'b0)
             fail("STOP still high after the stuck case");
+
+        begin_case("measurement after a stuck STOP");
+        measure(FINISHED, 1'b0, 1'b0);
 
         begin_case("RST_N in the Cref ramp");
         @(negedge clk);
@@ -244,8 +263,16 @@ module sequencer_tb;
             @(negedge clk);
             expect_idle("under RST_N", 1'b0, 1'b0, 1'b0);
         end
-        warm_up();
-        measure(FINISHED, 1'b0);
+        warm_up(1'b0);
+        measure(FINISHED, 1'b0, 1'b0);
+
+        // The warm-up's clock gate closes on the edge that raises READY, and the
+        // state's gate must open on the next one.
+        begin_case("GO on the first edge after READY");
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        warm_up(1'b1);
+        measure(FINISHED, 1'b0, 1'b1);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
