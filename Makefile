@@ -27,6 +27,7 @@ sizing: tables
 	$(PYTHON) sizing/comparator.py
 	$(PYTHON) sizing/inverter_delay.py
 	$(PYTHON) sizing/switches.py
+	$(PYTHON) sizing/noise_floor.py
 
 # LAYOUT (build/gds, never committed)
 layout:

@@ -1,4 +1,4 @@
-Capacitance noise per ramp, an estimate from .noise of the charge path and the comparator
+Capacitance noise per ramp in each phase, an estimate from .noise of the charge path and the comparator
 .include ../cells/bias.spice
 .include ../cells/dac_array.spice
 .include ../cells/comparator.spice
@@ -6,7 +6,8 @@ Capacitance noise per ramp, an estimate from .noise of the charge path and the c
 
 .param rext=338k
 .param cp=1p croute=100f
-.param tramp=450n
+* Cx at the largest step of the specification, 500 fF + 50 fF
+.param cxmax=550f
 .csparam vdd_cs={vdd}
 
 * SUPPLY, BIAS AND REFERENCE
@@ -21,7 +22,7 @@ vout out 0 0.15
 hsense nout 0 vout 1
 
 * COMPARATOR AT ITS TRIP POINT, INPUTS THROUGH THE BENCH'S SOURCE RESISTANCE
-vinp inp_src 0 dc 0.2 pwl(0 0 {tramp} 0.3 {2*tramp} 0.6)
+vinp inp_src 0 dc 0.3
 rinp inp_src inp 1k
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
@@ -34,16 +35,21 @@ xwstopi stopi 0 cparasitic c=10f
 vnoise nin 0 dc 0 ac 1
 rnoise nin 0 1k
 
-* PHASE-1 RAMP NODE REPLICA: its capacitance sets the slope and the kT/C and comparator terms
+* RAMP NODE REPLICA
+* Its capacitance in each phase sets that phase's ramp length and its kT/C and comparator
+* terms. The select pins are stepped through phases 0, 1 and 2 between AC runs.
 rref2 ref2 0 {rext}
 xbias2 vdd 0 ref2 vbp2 vbpc2 vbpcmp2 bias
 xdac2 vdd 0 vbp2 vbpc2 vdd 0 vdd 0 0 0 vdd 0 vdd vdd ramp2 dac_array
-xsw2 vdd 0 ramp2 reftop2 cx2 dumtop2 0 vdd 0 switches
+xsw2 vdd 0 ramp2 reftop2 cx2 dumtop2 0 selr2 selx2 switches
+vselr2 selr2 0 0
+vselx2 selx2 0 0
 xcmp2 vdd 0 ramp2 vref vbpcmp2 stop2 stopi2 comparator
 xwramp2 ramp2 0 cparasitic c=20f
 cstop2 stop2 0 1p
 xwstopi2 stopi2 0 cparasitic c=10f
 ccp2 ramp2 0 {cp}
+ccx2 cx2 0 {cxmax}
 crref2 reftop2 0 {croute}
 crcx2 cx2 0 {croute}
 crdum2 dumtop2 0 {croute}
@@ -51,30 +57,38 @@ vramp2 ramp2 0 dc 0.15 ac 1
 
 .control
 * Values cross from one analysis's plot to the next as control variables.
+let vmid = vdd_cs/2
+set vmid = "$&vmid"
+set vhigh = "$&vdd_cs"
 
-* RAMP SLOPE OF PHASE 1 AT THIS CORNER
-alter vinp dc = 0.2
+* CODE-20 CURRENT
 op
 let idac = i(vout)
 print idac
-set idac = "$&idac"
+
+* RAMP NODE CAPACITANCE IN PHASES 0 (DUMTOP), 1 (REFTOP) AND 2 (CX)
+ac lin 1 1meg 1meg
+let cphase0 = mag(i(vramp2))/(2*pi*1e6)
+print cphase0
+alter vselr2 dc = $vhigh
 ac lin 1 1meg 1meg
 let cphase1 = mag(i(vramp2))/(2*pi*1e6)
-let t1 = cphase1*0.3/$idac
-let vmid = vdd_cs/2
-print cphase1 t1
-set t1 = "$&t1"
-set vmid = "$&vmid"
+print cphase1
+alter vselr2 dc = 0
+alter vselx2 dc = $vhigh
+ac lin 1 1meg 1meg
+let cphase2 = mag(i(vramp2))/(2*pi*1e6)
+print cphase2
+alter vramp2 ac = 0
 
 * GM OF THE ARRAY FROM VBP
 alter vgm ac = 1
-alter vramp2 ac = 0
 ac lin 1 1k 1k
 let gm_array = mag(i(vout))
 alter vgm ac = 0
 print gm_array
 
-* CHARGE PATH NOISE (A^2/Hz at OUT) AND VBP NOISE (V^2/Hz)
+* CHARGE PATH NOISE (A^2/Hz AT OUT) AND VBP NOISE (V^2/Hz)
 set sqrnoise
 noise v(nout) vnoise dec 50 10k 10g
 setplot previous
@@ -90,22 +104,14 @@ let trip_offset_mv = (trip_v - 0.3)*1e3
 print trip_offset_mv
 set trip = "$&trip_v"
 
-* COMPARATOR INPUT-REFERRED NOISE AT THE TRIP POINT
+* COMPARATOR NOISE AT THE FIRST STAGE'S OUTPUT
+* Output and input-referred spectra of one analysis give the first stage's transfer.
+* The decision stage's own noise, divided by the first stage's gain, is left out.
 alter vinp dc = $trip
 alter vinp ac = 1
-noise v(xcmp.out1) vinp dec 50 10k 10g
+noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
 setplot previous
-wrdata comparator_noise.txt inoise_spectrum
-
-* DECISION TIME AT THE PHASE-1 SLOPE
-let tend = 1.2*$t1
-set tend = "$&tend"
-alterparam tramp = $t1
-reset
-tran 0.1n $tend
-meas tran t_cross when v(inp)=$trip rise=1
-meas tran t_decide when v(xcmp.out2)=$vmid rise=1
-let tr_ns = (t_decide - t_cross)*1e9
-print tr_ns
+wrdata comparator_inoise.txt inoise_spectrum
+wrdata comparator_onoise.txt onoise_spectrum
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capmeter.noise_post import BOLTZMANN, band_integral, ramp_window_integral
+from capmeter.noise_post import BOLTZMANN, comparator_noise, ramp_window_integral
 from capmeter.recover import Edges, recover
 
 PHASES = (0, 1, 2)
@@ -42,6 +42,7 @@ class Parameters:
     charge_psd: tuple               # A^2/Hz at OUT, array with its bias filter
     vbp_psd: tuple                  # V^2/Hz at VBP
     comparator_psd: tuple           # V^2/Hz at the input, at the trip point
+    comparator_transfer: tuple      # first stage's |H(f)|^2 / |H(0)|^2 at the trip point
     code_table: tuple = ()          # ((code, current, conductance), ...) for other codes
 
     def __post_init__(self):
@@ -77,12 +78,15 @@ class Parameters:
             raise ModelError("slopes must rise")
         if min(self.slopes) <= 0 or min(self.decision_times) <= 0:
             raise ModelError("slopes and decision times must be positive")
-        if not len(self.freq) == len(self.charge_psd) == len(self.vbp_psd) == len(self.comparator_psd) >= 10:
+        spectra = (self.charge_psd, self.vbp_psd, self.comparator_psd, self.comparator_transfer)
+        if min(len(spectrum) for spectrum in spectra) < 10 or any(len(spectrum) != len(self.freq) for spectrum in spectra):
             raise ModelError("the noise spectra need one value at each frequency, at least 10")
         if any(later <= earlier for earlier, later in zip(self.freq, self.freq[1:])):
             raise ModelError("noise frequencies must rise")
-        if min(self.charge_psd + self.vbp_psd + self.comparator_psd) < 0:
+        if min(self.charge_psd + self.vbp_psd + self.comparator_psd + self.comparator_transfer) < 0:
             raise ModelError("noise spectra must not be negative")
+        if not math.isclose(self.comparator_transfer[0], 1.0, rel_tol=1e-6):
+            raise ModelError("comparator_transfer must be 1 at the lowest frequency")
 
     @classmethod
     def from_dict(cls, data):
@@ -245,8 +249,7 @@ def noise_terms(params, phase):
     charge_total = ramp_window_integral(freq, np.asarray(params.charge_psd), period)
     filter_charge = ramp_window_integral(freq, np.asarray(params.vbp_psd) * params.gm_array**2, period)
     dac_charge = max(charge_total - filter_charge, 0.0)
-    band = 1 / (1.5 * decision_time(params, slope(params, phase)))
-    comparator_v2 = band_integral(freq, np.asarray(params.comparator_psd), band)
+    comparator_v2, band = comparator_noise(freq, params.comparator_psd, params.comparator_transfer)
     kelvin = params.temp_c + 273.15
     result = {
         "reset": math.sqrt(BOLTZMANN * kelvin * cap),

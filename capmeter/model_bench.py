@@ -13,7 +13,7 @@ import numpy as np
 from capmeter.frontend_post import NEEDED as FRONTEND_NEEDED
 from capmeter.frontend_post import evaluate
 from capmeter.model import Parameters, figures, predict, times
-from capmeter.noise_post import read_spectrum
+from capmeter.noise_post import read_spectrum, stage_transfer
 from capmeter.runlog import RunLogError, run_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,7 +151,8 @@ def _dac(folder):
 
 def _noise(folder):
     path, found = simulate("noise", DECKS / "noise.sp", folder, needed=["idac", "gm_array", "trip_mv"])
-    spectra = [read_spectrum(path / name) for name in ("charge_noise.txt", "vbp_noise.txt", "comparator_noise.txt")]
+    names = ("charge_noise.txt", "vbp_noise.txt", "comparator_inoise.txt", "comparator_onoise.txt")
+    spectra = [read_spectrum(path / name) for name in names]
     return found, spectra
 
 
@@ -186,7 +187,7 @@ def parameters(blocks, noise_figures, spectra):
     freq = spectra[0][0]
     for other in spectra[1:]:
         if len(other[0]) != len(freq) or not np.allclose(other[0], freq):
-            raise SimulationError("noise run: the three spectra are not on one frequency grid")
+            raise SimulationError("noise run: the spectra are not on one frequency grid")
     return Parameters(
         corner=os.environ["SIGNOFF_CORNER"],
         temp_c=float(os.environ["SIGNOFF_TEMP"]),
@@ -210,6 +211,7 @@ def parameters(blocks, noise_figures, spectra):
         charge_psd=tuple(float(value) for value in spectra[0][1]),
         vbp_psd=tuple(float(value) for value in spectra[1][1]),
         comparator_psd=tuple(float(value) for value in spectra[2][1]),
+        comparator_transfer=tuple(float(value) for value in stage_transfer(spectra[2], spectra[3])[1]),
         code_table=table,
     )
 

@@ -1,4 +1,4 @@
-"""Comparator noise at the phase-1 slope: seeded transients against the 1/(1.5 t_r) band estimate."""
+"""Comparator noise at the phase-1 slope: seeded transients against the estimate from the first stage's band."""
 
 import math
 import os
@@ -7,20 +7,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import chi2
 
-from capmeter.model import decision_time, noise_terms, slope
+from capmeter.model import noise_terms, slope
 from capmeter.model_bench import DECKS, JOBS, SimulationError, run, simulate
-from capmeter.noise_post import band_integral
+from capmeter.noise_post import comparator_noise
 from capmeter.runlog import RunLogError
 
 SEEDS = 64
-SOURCE_STEP = 0.5e-9
+SOURCE_STEP = 0.2e-9
+CONFIDENCE = 0.90
 
 
 def white_level(params):
-    """The comparator's input noise averaged over the estimate's band, V^2/Hz."""
-    band = 1 / (1.5 * decision_time(params, slope(params, 1)))
-    return band_integral(np.asarray(params.freq), np.asarray(params.comparator_psd), band) / band
+    """The white input level that gives the estimate's comparator variance through the first stage, V^2/Hz."""
+    variance, band = comparator_noise(params.freq, params.comparator_psd, params.comparator_transfer)
+    return variance / band, band
 
 
 def source_sigma(level, step=SOURCE_STEP):
@@ -35,10 +37,18 @@ def spread(stops):
     return float(np.std(stops, ddof=1))
 
 
-def check(folder, seeds=SEEDS):
-    params, _ = run(folder, with_frontend=False)
-    ramp_slope = slope(params, 1)
-    level = white_level(params)
+def spread_interval(deviation, count, confidence=CONFIDENCE):
+    """Two-sided interval of the true deviation from a sample deviation of count values (chi-square)."""
+    if count < 2:
+        raise ValueError("an interval needs at least two values")
+    freedom = count - 1
+    tail = (1 - confidence) / 2
+    return (deviation * math.sqrt(freedom / chi2.ppf(1 - tail, freedom)),
+            deviation * math.sqrt(freedom / chi2.ppf(tail, freedom)))
+
+
+def seeded_spread(folder, ramp_slope, level, seeds=SEEDS):
+    """STOP edges of seeded transients with a white input source of level V^2/Hz; their spread in s."""
     sigma = source_sigma(level)
     settings = {"slope": f"{ramp_slope:.6g}", "sigma": f"{sigma:.6g}", "tnoise": f"{SOURCE_STEP:.6g}"}
 
@@ -51,16 +61,26 @@ def check(folder, seeds=SEEDS):
         stops = list(pool.map(one, range(1, seeds + 1)))
     if len(set(stops)) < seeds // 2:
         raise SimulationError("the seeds gave repeated STOP edges, so the noise source is not seeded")
-    seconds = spread(stops)
-    farads = seconds * ramp_slope * params.cap[1] / params.v_th
+    return spread(stops)
+
+
+def check(folder, seeds=SEEDS):
+    params, _ = run(folder, with_frontend=False)
+    ramp_slope = slope(params, 1)
+    level, band = white_level(params)
+    seconds = seeded_spread(folder, ramp_slope, level, seeds)
+    to_farads = ramp_slope * params.cap[1] / params.v_th
+    low, high = spread_interval(seconds * to_farads, seeds)
     return {
         "seeds": seeds,
         "slope1_v_us": ramp_slope * 1e-6,
-        "decision1_ns": decision_time(params, ramp_slope) * 1e9,
+        "band_mhz": band * 1e-6,
         "white_level_nv": math.sqrt(level) * 1e9,
-        "source_sigma_mv": sigma * 1e3,
+        "source_sigma_mv": source_sigma(level) * 1e3,
         "stop_spread_ns": seconds * 1e9,
-        "stop_spread_ff": farads * 1e15,
+        "stop_spread_ff": seconds * to_farads * 1e15,
+        "stop_spread_low_ff": low * 1e15,
+        "stop_spread_high_ff": high * 1e15,
         "band_estimate_ff": noise_terms(params, 1)["comparator"] * 1e15,
     }
 

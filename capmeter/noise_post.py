@@ -1,4 +1,4 @@
-"""Capacitance noise per ramp from the noise bench's spectra (an estimate from .noise)."""
+"""Capacitance noise per ramp in each phase from the noise bench's spectra (an estimate from .noise)."""
 
 import math
 import os
@@ -12,7 +12,9 @@ from capmeter.runlog import report, run_figures
 BOLTZMANN = 1.380649e-23
 THRESHOLD = 0.3
 F_LOW = 10e3
-NEEDED = ["idac", "cphase1", "t1", "gm_array", "tr_ns", "trip_offset_mv"]
+PHASES = (0, 1, 2)
+TERMS = ("reset", "dac", "filter", "comparator")
+NEEDED = ["idac", "gm_array", "trip_offset_mv"] + [f"cphase{k}" for k in PHASES]
 
 
 class SpectrumError(RuntimeError):
@@ -60,26 +62,72 @@ def band_integral(freq, psd, f_high, f_low=F_LOW):
     return np.trapezoid(_log_interp(freq, psd, points), points)
 
 
-def estimate(figures, charge, vbp, comparator, temp_c):
-    period = figures["t1"]
-    cap = figures["cphase1"]
-    kelvin = temp_c + 273.15
+# COMPARATOR BAND FROM THE FIRST STAGE'S TRANSFER
+
+def stage_transfer(inoise, onoise):
+    """|H(f)|^2 / |H(0)|^2 of the first stage, from one analysis's input-referred and output spectra."""
+    (freq, input_psd), (out_freq, output_psd) = inoise, onoise
+    if len(freq) != len(out_freq) or not np.allclose(freq, out_freq, rtol=1e-6):
+        raise SpectrumError("the comparator's input and output spectra are not on one frequency grid")
+    if np.any(input_psd <= 0) or output_psd[0] <= 0:
+        raise SpectrumError("the comparator's spectra hold zeros, so its transfer is unknown")
+    gain = output_psd / input_psd
+    return freq, gain / gain[0]
+
+
+def comparator_noise(freq, input_psd, transfer, f_low=F_LOW):
+    """Input noise shaped by the first stage, integrated to the top of the sweep, and its equivalent band."""
+    freq, input_psd, transfer = (np.asarray(values, dtype=float) for values in (freq, input_psd, transfer))
+    variance = band_integral(freq, input_psd * transfer, freq[-1], f_low)
+    band = band_integral(freq, transfer, freq[-1], f_low)
+    if not band > 0:
+        raise ValueError("the comparator's first stage has no noise band")
+    return variance, band
+
+
+# TERMS OF ONE PHASE
+
+def phase_terms(cap, period, charge, vbp, gm_array, comparator_v2, kelvin):
+    """Each term of one ramp's capacitance noise in fF rms, and their total."""
     charge_total = ramp_window_integral(*charge, period)
     vbp_freq, vbp_psd = vbp
-    filter_charge = ramp_window_integral(vbp_freq, vbp_psd * figures["gm_array"] ** 2, period)
+    filter_charge = ramp_window_integral(vbp_freq, vbp_psd * gm_array**2, period)
     dac_charge = max(charge_total - filter_charge, 0.0)
-    f_comparator = 1 / (1.5 * figures["tr_ns"] * 1e-9)
-    comparator_v2 = band_integral(*comparator, f_comparator)
     terms = {
-        "reset_ff": math.sqrt(BOLTZMANN * kelvin * cap) / THRESHOLD * 1e15,
-        "dac_ff": math.sqrt(dac_charge) / THRESHOLD * 1e15,
-        "filter_ff": math.sqrt(filter_charge) / THRESHOLD * 1e15,
-        "comparator_ff": cap * math.sqrt(comparator_v2) / THRESHOLD * 1e15,
+        "reset": math.sqrt(BOLTZMANN * kelvin * cap),
+        "dac": math.sqrt(dac_charge),
+        "filter": math.sqrt(filter_charge),
+        "comparator": cap * math.sqrt(comparator_v2),
     }
-    terms["cap_noise_ff"] = math.sqrt(sum(value**2 for value in terms.values()))
-    terms["comparator_band_mhz"] = f_comparator / 1e6
-    terms["comparator_sv_nv"] = math.sqrt(comparator_v2 / (f_comparator - F_LOW)) * 1e9
+    terms = {name: value / THRESHOLD * 1e15 for name, value in terms.items()}
+    terms["total"] = math.sqrt(sum(value**2 for value in terms.values()))
     return terms
+
+
+def estimate(figures, charge, vbp, comparator_in, comparator_out, temp_c):
+    kelvin = temp_c + 273.15
+    if figures["idac"] <= 0:
+        raise ValueError(f"DAC current {figures['idac']!r} is not positive")
+    freq, transfer = stage_transfer(comparator_in, comparator_out)
+    comparator_v2, band = comparator_noise(freq, comparator_in[1], transfer)
+    result = {}
+    phases = {}
+    for k in PHASES:
+        cap = figures[f"cphase{k}"]
+        if cap <= 0:
+            raise ValueError(f"phase {k} capacitance {cap!r} is not positive")
+        period = cap * THRESHOLD / figures["idac"]
+        phases[k] = phase_terms(cap, period, charge, vbp, figures["gm_array"], comparator_v2, kelvin)
+        result[f"ramp{k}_ns"] = period * 1e9
+        result.update({f"{name}{k}_ff": value for name, value in phases[k].items()})
+    worst = max(PHASES, key=lambda k: phases[k]["total"])
+    result["worst_phase"] = worst
+    result.update({f"{name}_ff": phases[worst][name] for name in TERMS})
+    result["cap_noise_ff"] = phases[worst]["total"]
+    result["comparator_band_mhz"] = band / 1e6
+    result["comparator_sv_nv"] = math.sqrt(comparator_v2 / band) * 1e9
+    result["comparator_uv"] = math.sqrt(comparator_v2) * 1e6
+    return result
 
 
 def main():
@@ -88,7 +136,8 @@ def main():
         run_figures(NEEDED, folder),
         read_spectrum(folder / "charge_noise.txt"),
         read_spectrum(folder / "vbp_noise.txt"),
-        read_spectrum(folder / "comparator_noise.txt"),
+        read_spectrum(folder / "comparator_inoise.txt"),
+        read_spectrum(folder / "comparator_onoise.txt"),
         float(os.environ["SIGNOFF_TEMP"]),
     ))
 

@@ -113,7 +113,7 @@ def plot_noise(run, label, target, limit=1.5):
     axes.set_ylabel("fF rms per ramp")
     axes.set_ylim(0, 1.9)
     axes.legend(fontsize=7, ncol=3, loc="upper left")
-    axes.set_title(f"Noise terms per ramp, phase 1\n{label}, .noise estimate with the extracted array", fontsize=8)
+    axes.set_title(f"Noise terms per ramp, worst phase\n{label}, .noise estimate with the extracted array", fontsize=8)
     axes.grid(axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=110)

@@ -41,9 +41,11 @@ of squares of four terms, each printed on its own:
 * DAC: the channel noise of the array at OUT, integrated through the ramp window
   sin^2(pi f T)/(pi f)^2 from 10 kHz with T the phase's own charge time;
 * bias filter: the VBP noise times the array's gm, through the same window;
-* comparator: C_k sqrt(S_v over 10 kHz to 1/(1.5 t_r)) / V_th, with S_v the
-  comparator's input noise at its trip point and t_r its decision time at the
-  phase's slope.
+* comparator: C_k sqrt(integral of S_v G from 10 kHz) / V_th, with S_v the
+  comparator's input noise at its trip point and G(f) the power gain of its
+  first stage to the differential output (out1, out1b) over its value at
+  10 kHz, both from the same .noise analysis. The integral of G is the
+  equivalent noise band, 1/(4 tau) for one pole at tau.
 
 The window and band integrals are those of ``capmeter/noise_post.py``. For dC
 the three ramps are taken as independent, weighted by the partial derivatives of
@@ -77,7 +79,8 @@ Q_release, Q_start  injection.sp                front end, three phases with 300
                                                 before and after the release, and the ramp's line
                                                 through 60 and 120 ns taken back to START
 spectra, gm         noise.sp                    .noise of the array with its bias filter, of VBP,
-                                                and of the comparator at its trip point
+                                                and of the comparator at its trip point, output
+                                                at the first stage and referred to the input
 ==================  ==========================  ==================================================
 
 Terms at tt
@@ -129,35 +132,41 @@ Devices are silent in a transient, so ``make noise-check``
 ``benches/model/comparator_noise.sp``) runs the block decks for the phase-1
 slope and the spectra, then puts the comparator's input noise back as a seeded
 ``trrandom`` source in series with its input. The source holds Gaussian steps of
-0.5 ns, white to about 1 GHz, with sigma = sqrt(S_v / (2 x 0.5 ns)), where S_v is
-the comparator's own .noise spectrum at its trip point averaged over the
-estimate's band (15.3 nV/rtHz). The comparator is biased from the bias cell with
-R_ext and driven through 1 kOhm at the phase-1 slope, and 64 seeds run two at a
-time. The spread of the STOP edge is converted to capacitance as the noise bench
-does, times the slope and C_1 over the threshold.
+0.2 ns (type 2, sigma then mean), white to about 2.5 GHz, with
+sigma = sqrt(S_w / (2 x 0.2 ns)). S_w is the white level that gives the
+estimate's comparator variance through the first stage's own band, the
+integral of S_v G divided by the equivalent band, so the check
+tests the estimate and not a level of its own. The steps start a third of a
+step late, because a step on the ramp's corner stalls the solver. The
+comparator is biased from the bias cell with R_ext and driven through 1 kOhm
+at the phase-1 slope, and 64 seeds run two at a time. The spread of the STOP
+edge is converted to capacitance as the noise bench does, times the slope and
+C_1 over the threshold, and printed with its 90% interval (chi-square on 63
+degrees of freedom). A test runs the source line alone in ngspice and checks
+that the held steps have the set sigma and a Gaussian kurtosis.
+
+The first version of the check drew uniform steps (type 1), whose rms is
+sigma/sqrt(3), and so read the comparator term low by sqrt(3). The integrating
+two-stage comparator was then run once more with Gaussian steps of 0.2 ns, at
+the white level of the former band estimate (15.26 nV/rtHz, averaged over
+1/(1.5 t_r)). That run used the check's seeded deck and spread with C_1 and the
+slope from the phase capacitance and DAC decks at tt, and took 10.4 minutes of
+CPU in all.
 
 ===============================  ===================
 Figure at tt, phase-1 slope      Value
 ===============================  ===================
-Slope, t_r                       0.549 V/us, 8.90 ns
-STOP spread, 64 seeds            0.100 ns rms
-Same in capacitance              0.335 fF rms
-Band estimate, 1/(1.5 t_r)       0.804 fF rms
+Slope, C_1                       0.549 V/us, 1.825 pF
+STOP spread, 64 seeds            0.183 ns rms
+Same in capacitance              0.612 fF rms
+90% interval                     0.535 to 0.718 fF
+Band estimate, 1/(1.5 t_r)       0.80 fF rms
 ===============================  ===================
 
-Three side runs of 16 other seeds, made by hand with the same deck, confirm the
-set-up: 0.102 ns at the same level, 0.416 ns at four times the source level, and
-0.101 ns with 2 ns steps at the same S_v. The spread is linear in the source,
-and the comparator's noise bandwidth lies well inside the source's. An earlier study gave 0.183 ns and 0.61 fF
-against 0.92 fF from the band. We did not reproduce it: its band figure differs
-from today's comparator as well, and its set-up is not on record, so the two
-are not compared further.
-
-The band estimate is conservative by a factor of 2.4 at tt. The model keeps it,
-because it comes from .noise at every corner like the locked ``noise`` row, it
-integrates the comparator's real spectrum with its flicker part, and it needs no
-statistics. The transient figure rests on a white source, 64 samples (about 9%
-uncertainty in the spread) and one corner.
+The band estimate is the comparator term of the terms at tt above. It was
+conservative by a factor of 1.3 for that comparator. The estimate now takes the
+band from the first stage's transfer, and the check's level follows it. The
+check has not yet been run on a comparator with a band-limited first stage.
 
 Sweep over step and code
 ------------------------

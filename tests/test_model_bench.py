@@ -1,13 +1,10 @@
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from capmeter.model import Parameters
 from capmeter.model_bench import ROOT, SimulationError, _code_fit, assemble
 from capmeter.model_sweep import bench_cx, summary, sweep
-from capmeter.noise_check import source_sigma, spread
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -64,19 +61,3 @@ def test_ideal_sweep_has_no_error():
     assert len(rows) == 28 * 9
     assert max(abs(row["dc_error_ff"]) for row in rows) < 1e-9
     assert "tt" in summary(rows)
-
-
-# NOISE CHECK
-
-def test_source_sigma_gives_the_white_level():
-    sigma = source_sigma((19e-9) ** 2, 0.5e-9)
-    assert sigma == pytest.approx(19e-9 / math.sqrt(1e-9), rel=1e-12)
-    assert 2 * sigma**2 * 0.5e-9 == pytest.approx((19e-9) ** 2)
-
-
-def test_spread_is_the_sample_deviation():
-    assert spread([1.0, 2.0, 3.0]) == pytest.approx(1.0)
-    with pytest.raises(ValueError):
-        spread([1.0])
-    with pytest.raises(ValueError):
-        spread([1.0, np.nan])

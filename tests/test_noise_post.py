@@ -7,9 +7,11 @@ from capmeter.noise_post import (
     BOLTZMANN,
     SpectrumError,
     band_integral,
+    comparator_noise,
     estimate,
     ramp_window_integral,
     read_spectrum,
+    stage_transfer,
 )
 
 FREQ = np.geomspace(10e3, 10e9, 751)
@@ -17,6 +19,15 @@ FREQ = np.geomspace(10e3, 10e9, 751)
 
 def white(level):
     return FREQ, np.full_like(FREQ, level)
+
+
+def single_pole(tau):
+    return 1 / (1 + (2 * np.pi * FREQ * tau) ** 2)
+
+
+def comparator(level, tau=20e-9, gain=3.0):
+    """Input-referred and output spectra of a first stage with one pole at tau."""
+    return white(level), (FREQ, level * gain**2 * single_pole(tau))
 
 
 # KNOWN ANSWERS
@@ -44,35 +55,83 @@ def test_band_integral_of_white_noise():
     assert band_integral(*white(4e-16), 66.7e6) == pytest.approx(4e-16 * (66.7e6 - 10e3), rel=1e-3)
 
 
-def figures(tr_ns=10.0):
-    return {"idac": 1e-6, "cphase1": 1.5e-12, "t1": 450e-9, "gm_array": 1e-5, "tr_ns": tr_ns,
-            "trip_offset_mv": 0.0}
+def test_single_pole_stage_has_a_band_of_one_over_four_tau():
+    freq, transfer = stage_transfer(*comparator(4e-16, tau=20e-9))
+    assert transfer[0] == pytest.approx(1.0)
+    variance, band = comparator_noise(freq, np.full_like(freq, 4e-16), transfer)
+    assert band == pytest.approx(12.5e6, rel=0.01)
+    assert variance == pytest.approx(4e-16 * 12.5e6, rel=0.01)
+
+
+def test_transfer_is_the_ratio_of_output_to_input():
+    # the output spectrum alone carries the shape; a flat gain cancels
+    _, low_gain = stage_transfer(*comparator(1e-16, gain=2.0))
+    _, high_gain = stage_transfer(*comparator(9e-16, gain=5.0))
+    assert np.allclose(low_gain, high_gain)
+
+
+def figures(caps=(1.28e-12, 1.5e-12, 1.55e-12)):
+    result = {"idac": 1e-6, "gm_array": 1e-5, "trip_offset_mv": 0.0}
+    result.update({f"cphase{k}": cap for k, cap in enumerate(caps)})
+    return result
 
 
 def test_terms_match_the_hand_budget():
-    terms = estimate(figures(), white(1.2e-25), white(0.0), white((19e-9) ** 2), 27.0)
-    assert terms["reset_ff"] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 * 1.5e-12) / 0.3 * 1e15, rel=1e-9)
-    assert terms["reset_ff"] == pytest.approx(0.26, abs=0.01)
-    assert terms["dac_ff"] == pytest.approx(0.55, abs=0.02)
-    assert terms["filter_ff"] == pytest.approx(0.0, abs=1e-9)
-    assert terms["comparator_ff"] == pytest.approx(0.78, abs=0.02)
-    rss = math.sqrt(sum(terms[k] ** 2 for k in ("reset_ff", "dac_ff", "filter_ff", "comparator_ff")))
-    assert terms["cap_noise_ff"] == pytest.approx(rss)
+    # phase 1: C = 1.5 pF, T = 450 ns, 1.2e-25 A^2/Hz, 19 nV/rtHz over 12.5 MHz
+    terms = estimate(figures(), white(1.2e-25), white(0.0), *comparator((19e-9) ** 2), 27.0)
+    assert terms["ramp1_ns"] == pytest.approx(450.0)
+    assert terms["reset1_ff"] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 * 1.5e-12) / 0.3 * 1e15, rel=1e-9)
+    assert terms["reset1_ff"] == pytest.approx(0.26, abs=0.01)
+    assert terms["dac1_ff"] == pytest.approx(0.55, abs=0.02)
+    assert terms["filter1_ff"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["comparator1_ff"] == pytest.approx(1.5e-12 * 19e-9 * math.sqrt(12.5e6) / 0.3 * 1e15, rel=0.01)
+    assert terms["comparator1_ff"] == pytest.approx(0.336, abs=0.005)
+    rss = math.sqrt(sum(terms[f"{name}1_ff"] ** 2 for name in ("reset", "dac", "filter", "comparator")))
+    assert terms["total1_ff"] == pytest.approx(rss)
+    assert terms["comparator_band_mhz"] == pytest.approx(12.5, rel=0.01)
+    assert terms["comparator_sv_nv"] == pytest.approx(19.0, rel=0.01)
+
+
+def test_each_phase_has_its_own_ramp_and_terms():
+    terms = estimate(figures(), white(1.2e-25), white(1e-16), *comparator((19e-9) ** 2), 27.0)
+    assert terms["ramp0_ns"] == pytest.approx(384.0)
+    assert terms["ramp2_ns"] == pytest.approx(465.0)
+    # white charge noise grows as sqrt(T), the others as C
+    assert terms["dac2_ff"] / terms["dac0_ff"] == pytest.approx(math.sqrt(1.55 / 1.28), rel=0.03)
+    assert terms["comparator2_ff"] / terms["comparator0_ff"] == pytest.approx(1.55 / 1.28, rel=1e-9)
+    assert terms["reset2_ff"] / terms["reset0_ff"] == pytest.approx(math.sqrt(1.55 / 1.28), rel=1e-9)
 
 
 def test_filter_term_is_taken_out_of_the_charge_path():
     vbp_level = 1e-16
-    terms = estimate(figures(), white(2e-25), white(vbp_level), white(1e-18), 27.0)
-    filter_only = estimate(figures(), white(1e-25 * 1e-30), white(vbp_level), white(1e-18), 27.0)
+    spectra = comparator(1e-18)
+    terms = estimate(figures(), white(2e-25), white(vbp_level), *spectra, 27.0)
+    filter_only = estimate(figures(), white(1e-25 * 1e-30), white(vbp_level), *spectra, 27.0)
     assert terms["filter_ff"] == pytest.approx(filter_only["filter_ff"])
     assert terms["dac_ff"] ** 2 + terms["filter_ff"] ** 2 == pytest.approx(
-        estimate(figures(), white(2e-25), white(0.0), white(1e-18), 27.0)["dac_ff"] ** 2, rel=1e-6)
+        estimate(figures(), white(2e-25), white(0.0), *spectra, 27.0)["dac_ff"] ** 2, rel=1e-6)
 
 
-def test_slower_decision_narrows_the_comparator_band():
-    fast = estimate(figures(5.0), white(0.0), white(0.0), white(4e-16), 27.0)["comparator_ff"]
-    slow = estimate(figures(10.0), white(0.0), white(0.0), white(4e-16), 27.0)["comparator_ff"]
+def test_slower_first_stage_narrows_the_comparator_band():
+    fast = estimate(figures(), white(0.0), white(0.0), *comparator(4e-16, tau=10e-9), 27.0)["comparator_ff"]
+    slow = estimate(figures(), white(0.0), white(0.0), *comparator(4e-16, tau=20e-9), 27.0)["comparator_ff"]
     assert fast / slow == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+# WORST PHASE
+
+@pytest.mark.parametrize("caps, worst", [
+    ((1.28e-12, 1.5e-12, 1.55e-12), 2),
+    ((1.28e-12, 1.55e-12, 1.5e-12), 1),
+    ((1.9e-12, 1.5e-12, 1.55e-12), 0),
+])
+def test_worst_phase_is_reported(caps, worst):
+    terms = estimate(figures(caps), white(1.2e-25), white(1e-16), *comparator((19e-9) ** 2), 27.0)
+    assert terms["worst_phase"] == worst
+    assert terms["cap_noise_ff"] == pytest.approx(max(terms[f"total{k}_ff"] for k in range(3)))
+    assert terms["cap_noise_ff"] == terms[f"total{worst}_ff"]
+    for name in ("reset", "dac", "filter", "comparator"):
+        assert terms[f"{name}_ff"] == terms[f"{name}{worst}_ff"]
 
 
 # BAD INPUT
@@ -95,3 +154,39 @@ def test_falling_frequencies_fail(tmp_path):
     np.savetxt(path, rows)
     with pytest.raises(SpectrumError, match="not rising"):
         read_spectrum(path)
+
+
+def test_comparator_spectra_on_other_grids_fail():
+    inoise, onoise = comparator(1e-16)
+    with pytest.raises(SpectrumError, match="one frequency grid"):
+        stage_transfer(inoise, (FREQ[:-1], onoise[1][:-1]))
+
+
+def test_comparator_input_spectrum_of_zeros_fails():
+    _, onoise = comparator(1e-16)
+    with pytest.raises(SpectrumError, match="zeros"):
+        stage_transfer(white(0.0), onoise)
+
+
+def test_missing_phase_capacitance_fails():
+    partial = figures()
+    del partial["cphase2"]
+    with pytest.raises(KeyError):
+        estimate(partial, white(1.2e-25), white(0.0), *comparator(1e-16), 27.0)
+
+
+def test_run_without_the_comparator_output_spectrum_fails(tmp_path, monkeypatch, capsys):
+    from capmeter import noise_post
+
+    log = "\n".join(f"{name} = {value}" for name, value in figures().items())
+    (tmp_path / "run.log").write_text(log + "\n")
+    for name, (freq, psd) in (("charge_noise.txt", white(1e-25)), ("vbp_noise.txt", white(1e-16)),
+                              ("comparator_inoise.txt", white(1e-16))):
+        np.savetxt(tmp_path / name, np.column_stack([freq, psd]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise_post.main() == 1
+    assert "comparator_onoise.txt is missing" in capsys.readouterr().err
+    np.savetxt(tmp_path / "comparator_onoise.txt", np.column_stack(comparator(1e-16)[1]))
+    assert noise_post.main() == 0
+    assert "cap_noise_ff = " in capsys.readouterr().out

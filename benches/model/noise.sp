@@ -1,4 +1,4 @@
-Noise spectra of the charge path, the bias filter and the comparator at its trip point
+Noise spectra of the charge path, the bias filter and the comparator's first stage at its trip point
 .include ../../cells/bias.spice
 .include ../../cells/dac_array.spice
 .include ../../cells/comparator.spice
@@ -51,16 +51,20 @@ noise v(vbp) vnoise dec 50 10k 10g
 setplot previous
 wrdata vbp_noise.txt onoise_spectrum
 
-* COMPARATOR TRIP VOLTAGE AND ITS INPUT-REFERRED NOISE THERE
+* COMPARATOR TRIP VOLTAGE
 dc vinp 0.2 0.4 50u
 meas dc trip_v when v(xcmp.out2)=vdd_cs/2 rise=1
 let trip_mv = 1e3*trip_v
 print trip_mv
 set trip = "$&trip_v"
+
+* FIRST STAGE'S OUTPUT AND INPUT-REFERRED NOISE, WHICH GIVE ITS TRANSFER
+* The decision stage's own noise, divided by the first stage's gain, is left out.
 alter vinp dc = $trip
 alter vinp ac = 1
-noise v(xcmp.out1) vinp dec 50 10k 10g
+noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
 setplot previous
-wrdata comparator_noise.txt inoise_spectrum
+wrdata comparator_inoise.txt inoise_spectrum
+wrdata comparator_onoise.txt onoise_spectrum
 .endc
 .end
