@@ -1,23 +1,30 @@
 .subckt comparator VDD VSS INP INN VBPCMP STOP STOPI
 
-* INPUT STAGE
-xtail tail VBPCMP VDD VDD sg13_lv_pmos w=140u l=1u ng=14       ; 14 x VBPCMP diode, 28 uA at tt for the pair's noise
-xinp out1 INP tail tail sg13_lv_pmos w=34u l=0.3u ng=4         ; gm/ID 22 at 14 uA, about 300 uS
-xinn mirror INN tail tail sg13_lv_pmos w=34u l=0.3u ng=4       ; matches xinp
-xmirror mirror mirror VSS VSS sg13_lv_nmos w=2.08u l=1u       ; gm/ID 9, L = 1 um for low flicker
-xmirout out1 mirror VSS VSS sg13_lv_nmos w=2.08u l=1u         ; matches xmirror
+* FIRST STAGE
+* One pole at tau, set by the diode loads and xcx, so a ramp leaves it delayed by tau
+* whatever its slope. The loads' conductance follows the tail current over the corners.
+xtail tail VBPCMP VDD VDD sg13_lv_pmos w=50u l=1u ng=5        ; 5 x VBPCMP diode, 10 uA at tt
+xinp out1b INP tail tail sg13_lv_pmos w=14u l=1u ng=4         ; gm/ID 17 at 5 uA, well on the sources
+xinn out1 INN tail tail sg13_lv_pmos w=14u l=1u ng=4          ; matches xinp
+xload out1 out1 VSS VSS sg13_lv_nmos w=2.2u l=2u              ; gm/ID 10, low enough an out1 to keep the pair saturated at ff_hot
+xloadb out1b out1b VSS VSS sg13_lv_nmos w=2.2u l=2u           ; matches xload
+xcx out1 out1b cap_cmim w=22u l=22u                            ; tau 26 ns at tt, 29 ns at ss_cold
 
-* DECISION-TIME CAPACITOR
-* The gate is on out1 and the channel on VDD. Its width sets t_r to 9.3 ns at ss_cold,
-* so the extracted out1 wiring must come off it.
-xcint VDD out1 VDD VDD sg13_lv_pmos w=0.8u l=2u               ; about 20 fF inverted
+* BLEED
+* A fully switched pair starves one load, whose pole then slows the exit from saturation
+* and stretches the delay at fast ramps (3 to 4 ns at ss_cold without it).
+xbleed out1 VBPCMP VDD VDD sg13_lv_pmos w=2.5u l=1u           ; quarter VBPCMP unit, 0.5 uA
+xbleedb out1b VBPCMP VDD VDD sg13_lv_pmos w=2.5u l=1u         ; matches xbleed
 
-* GAIN STAGE
-xgain out2 out1 VSS VSS sg13_lv_nmos w=0.89u l=1u             ; mirror density and length at 6 uA, so no systematic offset
-xload out2 VBPCMP VDD VDD sg13_lv_pmos w=30u l=1u ng=6        ; 3 x VBPCMP diode, 6 uA, sets the rising slew
+* DECISION STAGE
+* Copies of the two load currents meet at out2, which integrates their difference.
+xdown out2 out1b VSS VSS sg13_lv_nmos w=0.66u l=2u            ; 0.3 x xloadb
+xup mid out1 VSS VSS sg13_lv_nmos w=0.66u l=2u                ; 0.3 x xload
+xmirror mid mid VDD VDD sg13_lv_pmos w=0.9u l=2u              ; VSG near VDD/2, so mid sits where out2 decides
+xmirout out2 mid VDD VDD sg13_lv_pmos w=0.9u l=2u             ; matches xmirror
 
 * OUTPUT INVERTERS
-* STOPI is taken after the second stage, so the logic load stays off the STOP path.
+* STOPI is taken after the second inverter, so the logic load stays off the STOP path.
 xn1 first out2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u            ; unit size, light load on out2
 xp1 first out2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xn2 STOPI first VSS VSS sg13_lv_nmos w=0.81u l=0.13u          ; taper 2.7

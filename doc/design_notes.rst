@@ -135,6 +135,72 @@ Output inverter sweep
    failed. The delay table uses a 60 ns window and counts a missing crossing as
    an infinite delay.
 
+Band-limited first stage
+   The two integrating stages held 34 uA and saw noise over about 76 MHz. The
+   second cut has a first stage with one pole: a 14/1 um PMOS pair on a 10 uA
+   tail, 2.2/2 um NMOS diode loads and a 22 x 22 um cap_cmim across out1 and
+   out1b, so tau is 25.8, 29.4 and 23.0 ns at tt, ss_cold and ff_hot. Its range
+   below the trip, where its gain has fallen to half, is 120 mV at ss_cold, which
+   meets dV >= 4 S tau at 1.0 V/us. Copies of the two load currents at 0.3 times
+   meet at out2. The ``cmpdelay`` bench gives a delay change of 1.26, 1.47 and
+   1.34 ns, a decision time from the first stage's crossing of 9.2, 10.9 and
+   7.3 ns and a comparator current of 14.6, 9.8 and 19.7 uA (11.7, 8.2 and
+   16.0 uA while the ramp is below VREF). The kickback at VREF is 0.04 mV.
+
+Cross-coupled loads
+   Loads with a cross-coupled share of 0.17 to 0.3 raised the first stage's
+   gain and cut the decision time to 6 to 8 ns, but at ss_cold the first stage
+   took 3.7 to 5.8 ns longer at 1.0 V/us than at 0.6 V/us. In the saturated state
+   the cross-coupled device pulls the starved output close to VSS, and the DC
+   transfer has a step where it lets go. We use plain diode loads.
+
+Starved load at ss_cold
+   With plain diodes and no bleed, the first stage's delay at 1.0 V/us exceeded
+   that at 0.6 V/us by 3.4 ns at ss_cold, because the fully switched pair leaves
+   one diode with almost no current and its pole far slower than tau. A quarter
+   VBPCMP unit (0.5 uA) into each output holds that pole, and the difference is
+   now within 0.4 ns at every corner.
+
+Pair headroom at ff_hot
+   With 1/2 um loads at gm/ID 7 the pair's VSD was at VDsat at ff_hot, where
+   its VSG is lowest and the loads carry the most current. The range below the
+   trip fell to 69 mV and the first stage alone added 0.9 ns of delay change.
+   The 2.2/2 um loads give 160 mV there and a pair margin of 120 mV.
+
+Decision-stage offset
+   With a 1/1 um PMOS mirror, out2 passed mid-rail between 3.2 mV below and
+   0.2 mV above the first stage's crossing, because the copies and the mirror
+   see other drain voltages at out2 than in their diodes. Timed from the DC trip,
+   such an offset enters the delay change as offset/S, up to 2.1 ns at ff_hot.
+   The mirror now has its VSG near VDD/2 (0.9/2 um), which leaves -0.7 to
+   +1.4 mV and makes the decision stage's own slope dependence the larger part.
+
+Noise against the current
+   A .noise run of the cell at its trip point, with 1 kOhm on both inputs and
+   integrated through the first stage's transfer from v(out1, out1b), gives
+   97.5, 83.8 and 108.8 uV rms at tt, ss_cold and ff_hot, that is 0.52, 0.45 and
+   0.58 fF with 1.6 pF at RAMP (scratch decks, schematic). The 0.4 fF target is
+   not met. The pair's channel noise is 43% of the total, the loads 18% and the
+   pair's gate noise 14%, so 0.4 fF needs about 1.7 times the tail current at
+   the same band, or a band narrower than the range rule allows. The ``noise``
+   bench with per-phase windows gives a comparator term of 0.58, 0.50 and
+   0.66 fF in its worst phase (1.78 pF) and totals of 1.10, 1.04 and 1.16 fF
+   rms at tt, ss_cold and ff_hot (extracted array, estimate).
+
+Planted fault for the delay row
+   Drawing the pair ten times as wide now gives 1.00, 1.65 and 0.90 ns,
+   because the first stage's delay is set by its pole and not by the pair, so
+   that fault no longer fails the row. Drawing the decision stage's two copies
+   ten times as long (20 um) gives 6.3, 5.4 and 7.3 ns at tt, ss_cold and
+   ff_hot, and is the fault kept for the row.
+
+Front end with the new comparator
+   The ``frontend`` bench at +50 fF gives a dC error of +0.336, +0.473 and
+   +0.210 fF at tt, ss_cold and ff_hot, against +0.325, +0.493 and +0.192 fF
+   with the previous comparator. STOP is low at every START, RAMP peaks at
+   0.335 V, and the front end's mean current without the sequencer is 20.5 uA at
+   tt (extracted array, schematic comparator).
+
 Switches and DAC drive
 ----------------------
 
@@ -290,3 +356,54 @@ Operating point lost under mismatch at ss_cold
    are the likely cause, which we have not confirmed node by node. A 1 TOhm
    shunt on every node (``.option rshunt=1e12`` in the deck) let both samples
    converge, and moved the dC error at tt and +50 fF by 0.002 fF.
+
+Gate-level run that never left reset
+   The supply bench's first activity testbench held RST_N low from time 0 and
+   released it at 20 ns, before the first clock edge, as the front end does.
+   In Icarus a variable that starts low has no falling edge, so neither the
+   sequencer's registers nor the tester's were reset, GO stayed unknown and no
+   measurement started. RST_N now starts unknown and falls at 1 ns, which every
+   process sees, as d_cosim's first input does in the front end.
+
+Noise floor
+-----------
+
+``sizing/noise_floor.py`` works out the floor of the noise per ramp at tt for
+phase 1 (C = 1.62 pF, V_th = 0.3 V, I = 1 uA, so T = 486 ns) from the gm/ID
+tables. It is a hand analysis of the thermal terms and no simulation of the
+circuit. Flicker noise, the decision stage and the bench's source resistors
+come on top.
+
+* The reset term is sqrt(kT C)/V_th.
+* The DAC term is sqrt(2 k T gamma (gm/ID) C V_th)/V_th, independent of the
+  current. The kit's PMOS gives gamma of 1.4 to 1.55 at L = 10 um in the
+  tables' drain noise, not the textbook 2/3. The charge-path spectrum of the
+  ``noise`` bench at tt and 1 MHz gives 1.40 against the array's gm
+  (extracted array).
+* The bias filter's kT/C on 12 pF is held over the whole ramp, so its term is
+  (gm/ID) C sqrt(kT/C_f) and falls in proportion to the unit's gm/ID.
+* The comparator term is taken for a first stage with one pole at tau = 20 ns
+  (a 12.5 MHz noise band), a pair at gm/ID 22 and loads at a quarter of that.
+
+The headroom sets the lowest gm/ID of the unit source. At ss_cold the source
+and the cascode are 127 and 198 mV beyond VDsat (``dac`` bench), and each must
+keep 50 mV. With VBPC as drawn only the source's margin can be spent, 77 mV of
+extra VDsat, which allows gm/ID 6.0. If VBPC is moved so that the cascode gives
+up its margin as well, 225 mV are free and gm/ID 3.35 fits.
+
+Within the 45 uA supply row the comparator gets 24.7 uA (7.3 uA for the other
+analog blocks, 13 uA for the logic). With 4 uA assumed for the decision stage
+the first stage's tail can take 20.7 uA, which gives 14.4 nV/rtHz.
+
+=====================  =========  ======  ======  ==========  ==========  =====
+Unit source            gm/ID      Reset   DAC     Filter      Comparator  Total
+=====================  =========  ======  ======  ==========  ==========  =====
+As drawn               9.6        0.273   0.784   0.289       0.275       0.921
+VBPC as drawn          6.0        0.273   0.632   0.181       0.275       0.763
+VBPC moved             3.35       0.273   0.489   0.101       0.275       0.632
+=====================  =========  ======  ======  ==========  ==========  =====
+
+All terms are in fF rms. The 0.7 fF stretch is reachable only with every
+term near its floor. The DAC and filter terms are taken up with the DAC array
+later, together with its headroom and the filter resistor. The comparator term
+at other currents is 0.56, 0.40 and 0.32 fF for a 5, 10 and 15 uA tail.

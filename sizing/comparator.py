@@ -1,82 +1,108 @@
-"""Comparator sizes from the gm/ID tables: input pair, mirror, stage 2 and the VBPCMP copies."""
+"""Comparator sizes from the gm/ID tables: band-limited first stage, bleeds and the decision stage."""
 
+import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from gmid import Table
 
+BOLTZMANN_T = 1.380649e-23 * 300
+
 BIAS_CURRENT = 2e-6  # VBPCMP diode, W = 10 um, L = 1 um
 BIAS_WIDTH = 10e-6
-TAIL_UNITS = 14  # 28 uA: 20 uA gave 1.42 fF rms at ff_hot in the noise bench
-STAGE2_UNITS = 3
-GM_MIN = 100e-6
-NOISE_MAX = 19e-9  # V/rtHz, input referred
+TAIL_UNITS = 5
+BLEED_WIDTH = 2.5e-6  # a quarter of the diode
+FAST_SLOPE = 1.0e6  # V/s
 
-PAIR_LENGTH = 0.3e-6
-PAIR_GMID = 22  # a wider pair adds its gate capacitance to RAMP and gains little gm
-MIRROR_LENGTH = 1e-6  # four times the gate area of L = 0.5 um, for flicker
-MIRROR_GMID = 9  # a lower gm/ID raises out1 and takes the pair out of saturation at ff_hot
+PAIR_LENGTH = 1e-6
+PAIR_GMID = 17  # wider buys little gm and adds gate capacitance at RAMP
+
+# The loads set out1's level. At gm/ID 10.3 the pair keeps its VSD above VDsat with
+# both inputs at 0.3 V at ff_hot (low VSG, high current), where a load at half the width
+# cut the range below the trip to 69 mV (cmpdelay DC sweep).
+LOAD_LENGTH = 2e-6
+LOAD_GMID = 10.3
+
+# The input range of the first stage below the trip, where its gain falls to half,
+# is 120 mV at ss_cold (cmpdelay DC sweep); tau there is 1.12 times tau at tt. The
+# rule dV >= 4 S tau at 1.0 V/us gives tau <= 30 ns at ss_cold, 26.8 ns at tt.
+RANGE_SS_COLD = 0.120
+TAU_RATIO_SS_COLD = 1.12
+TAU_TT = 25e-9
+
+CAP_DENSITY = 1.5e-15  # F/um2, cap_cmim
+CAP_EDGE = 0.04e-15  # F/um
+THRESHOLD = 0.3
+C_PHASE = 1.6e-12
+
+DECISION_RATIO = 0.3  # stage-2 copies of the load current
+MIRROR_LENGTH = 2e-6
+MIRROR_VSG = 0.62  # VDD/2 at tt: mid then sits where out2 decides, so their VSD match
 
 pmos = Table("pmos")
 nmos = Table("nmos")
 
 
-def white_noise(tail, pair_gmid):
-    """Input-referred thermal density of the pair with its mirror, V/rtHz."""
-    half = tail / 2
-    pair = pmos.at_gmid(PAIR_LENGTH, pair_gmid)
-    mirror = nmos.at_gmid(MIRROR_LENGTH, MIRROR_GMID)
-    gm = pair_gmid * half
-    density = 2 * (pair["sid_per_id"] + mirror["sid_per_id"]) * half / gm**2
-    return np.sqrt(density), gm
+def width_for(table, length, gmid, current, step):
+    point = table.at_gmid(length, gmid)
+    return round(current / point["id_per_um"] / step) * step * 1e-6, point
 
 
-# TAIL AND STAGE 2
-# Both are VBPCMP copies, so each carries a whole number of 2 uA units. The
-# stage-2 share sets the slew of its rising output, the tail buys the noise.
+def gmid_at_vgs(table, length, vgs):
+    grid = [g / 10 for g in range(40, 200)]
+    values = [table.at_gmid(length, g)["vgs"] for g in grid]
+    return min(grid, key=lambda g: abs(values[grid.index(g)] - vgs))
+
+
+# TAIL
 tail = TAIL_UNITS * BIAS_CURRENT
-stage2 = STAGE2_UNITS * BIAS_CURRENT
 half = tail / 2
-print(f"tail {tail * 1e6:.0f} uA (W = {TAIL_UNITS * BIAS_WIDTH * 1e6:.0f} um), "
-      f"stage 2 {stage2 * 1e6:.0f} uA (W = {STAGE2_UNITS * BIAS_WIDTH * 1e6:.0f} um), L = 1 um")
+bleed = BIAS_CURRENT * BLEED_WIDTH / BIAS_WIDTH
+print(f"tail {tail * 1e6:.0f} uA (W = {TAIL_UNITS * BIAS_WIDTH * 1e6:.0f} um, L = 1 um), "
+      f"bleeds {bleed * 1e6:.2f} uA each (W = {BLEED_WIDTH * 1e6:.1f} um)")
 
 # INPUT PAIR
-# Whole micrometres, four fingers.
-pair = pmos.at_gmid(PAIR_LENGTH, PAIR_GMID)
-pair_width = round(half / pair["id_per_um"] * 1e-6, 6)
-noise, gm = white_noise(tail, PAIR_GMID)
-print(f"pair: W = {pair_width * 1e6:.0f} um, L = {PAIR_LENGTH * 1e6} um, gm/ID {PAIR_GMID}, gm {gm * 1e6:.0f} uS "
-      f"(at least {GM_MIN * 1e6:.0f}), VSG {pair['vgs']:.3f} V")
-print(f"input noise {noise * 1e9:.1f} nV/rtHz, thermal, pair and mirror (limit {NOISE_MAX * 1e9:.0f})")
+pair_width, pair = width_for(pmos, PAIR_LENGTH, PAIR_GMID, half, 2)
+gm_pair = PAIR_GMID * half
+print(f"pair: W = {pair_width * 1e6:.0f} um, L = {PAIR_LENGTH * 1e6:.0f} um, gm {gm_pair * 1e6:.0f} uS, "
+      f"VSG {pair['vgs']:.3f} V")
 
-# MIRROR LOAD AND STAGE 2
-# The stage-2 NMOS runs at the mirror's current density and length, so its gate
-# sits at the mirror's VGS when stage 2 carries its own load current.
-mirror = nmos.at_gmid(MIRROR_LENGTH, MIRROR_GMID)
-mirror_width = half / mirror["id_per_um"] * 1e-6
-stage2_width = mirror_width * stage2 / half
-gain1 = gm / (half * (pair["gds_per_id"] + mirror["gds_per_id"]))
-print(f"mirror: W = {mirror_width * 1e6:.2f} um, L = {MIRROR_LENGTH * 1e6:.0f} um, VGS {mirror['vgs']:.3f} V")
-print(f"stage-2 NMOS: W = {stage2_width * 1e6:.2f} um, L = {MIRROR_LENGTH * 1e6:.0f} um")
-print(f"stage-1 gain about {gain1:.0f}")
+# DIODE LOADS AND GAIN
+load_current = half + bleed
+load_width, load = width_for(nmos, LOAD_LENGTH, LOAD_GMID, load_current, 0.1)
+gm_load = LOAD_GMID * load_current
+conductance = gm_load * (1 + load["gds_per_id"] / LOAD_GMID) + pair["gds_per_id"] * half
+gain = gm_pair / conductance
+print(f"loads: W = {load_width * 1e6:.1f} um, L = {LOAD_LENGTH * 1e6:.0f} um, VGS {load['vgs']:.3f} V, "
+      f"gm {gm_load * 1e6:.0f} uS, gain A = {gain:.2f}")
 
-# TAIL HEADROOM
-# The tail shares the bias diode's density, so its VDsat is the diode's.
-grid = np.arange(8, 30, 0.1)
-density = np.array([pmos.at_gmid(1e-6, g)["id_per_um"] for g in grid])
-tail_gmid = np.interp(BIAS_CURRENT / (BIAS_WIDTH * 1e6), density[::-1], grid[::-1])
-vdsat_tail = pmos.at_gmid(1e-6, tail_gmid)["vdsat"]
-margin = 1.2 - (0.3 + pair["vgs"]) - vdsat_tail
-print(f"tail: gm/ID {tail_gmid:.1f}, VDsat {vdsat_tail * 1e3:.0f} mV, VSD less VDsat about {margin * 1e3:.0f} mV at tt")
+# POLE
+tau_limit = RANGE_SS_COLD / (4 * FAST_SLOPE)
+print(f"tau: {TAU_TT * 1e9:.0f} ns at tt, about {TAU_TT * TAU_RATIO_SS_COLD * 1e9:.0f} ns at ss_cold "
+      f"(at most {tau_limit * 1e9:.0f} ns)")
+node = nmos.at_vgs(LOAD_LENGTH, load["vgs"])["cgg"] * load_width * 1e6 * (1 + DECISION_RATIO)
+node += pmos.at_vgs(PAIR_LENGTH, pair["vgs"])["cgg"] * pair_width * 1e6 / 3  # drain share of the pair
+across = (TAU_TT * conductance - node) / 2
+side = (-4 * CAP_EDGE + math.sqrt(16 * CAP_EDGE**2 + 4 * CAP_DENSITY * across)) / (2 * CAP_DENSITY)
+side = math.ceil(side)  # the drawn out1 wiring will take some of it
+print(f"out1 node about {node * 1e15:.0f} fF; xcx {across * 1e15:.0f} fF across out1, out1b: "
+      f"cap_cmim {side} x {side} um")
 
-# DECISION-TIME CAPACITOR ON STAGE 1'S OUTPUT
-# t_r grows about as the square root of out1's capacitance, and the tables do not
-# give it, so the width comes from the cmpdelay bench: 0.8 um sets t_r to 9.3 ns at
-# ss_cold, the slowest corner. The table's cgg is saturated; the inverted capacitor
-# with drain and source at VDD is about 1.5 times that.
-cap_width, cap_length = 0.8e-6, 2e-6
-cap = 1.5 * pmos.at_vgs(cap_length, 0.8)["cgg"] * cap_width * 1e6
-print(f"out1 capacitor: PMOS W = {cap_width * 1e6:.1f} um, L = {cap_length * 1e6:.0f} um, about {cap * 1e15:.0f} fF in inversion")
+# WHITE NOISE OF THE FIRST STAGE IN ITS BAND
+density = 2 * (pair["sid_per_id"] * half + load["sid_per_id"] * load_current) / gm_pair**2
+band = 1 / (4 * TAU_TT)
+noise = math.sqrt(density * band)
+print(f"input noise {math.sqrt(density) * 1e9:.1f} nV/rtHz over {band / 1e6:.1f} MHz: {noise * 1e6:.0f} uV, "
+      f"{C_PHASE * noise / THRESHOLD * 1e15:.2f} fF (thermal only; .noise adds gate and flicker noise)")
+
+# DECISION STAGE
+stage2_width = round(DECISION_RATIO * load_width * 1e6, 2) * 1e-6
+stage2 = DECISION_RATIO * load_current
+mirror_gmid = gmid_at_vgs(pmos, MIRROR_LENGTH, MIRROR_VSG)
+mirror_width, _ = width_for(pmos, MIRROR_LENGTH, mirror_gmid, stage2, 0.1)
+print(f"decision copies: NMOS W = {stage2_width * 1e6:.2f} um, L = {LOAD_LENGTH * 1e6:.0f} um, "
+      f"{stage2 * 1e6:.2f} uA a branch at balance")
+print(f"decision mirror: PMOS W = {mirror_width * 1e6:.1f} um, L = {MIRROR_LENGTH * 1e6:.0f} um, gm/ID {mirror_gmid:.1f}")
+print(f"current: {tail * 1e6 + 2 * bleed * 1e6:.1f} uA below the trip, "
+      f"about {(tail + 2 * bleed) * (1 + DECISION_RATIO) * 1e6:.1f} uA above, where one copy and the mirror conduct")

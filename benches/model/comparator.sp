@@ -28,7 +28,7 @@ cstop stop 0 1p
 xwstopi stopi 0 cparasitic c=10f
 
 .control
-save v(inp) v(stop) v(xdut.out2)
+save v(inp) v(stop) v(xdut.out1) v(xdut.out1b) v(xdut.out2)
 
 * OWN TRIP POINT
 dc vramp 0.2 0.4 50u
@@ -38,13 +38,15 @@ print v_trip_mv
 set trip = $&vtrip
 
 * RAMP, TIMED FROM THE OWN TRIP
+* The decision time runs from the first stage's output crossing.
 tran $&tstep_cs $&tend_cs
 meas tran tin when v(inp)=$trip rise=1
 meas tran tstop when v(stop)=vdd_cs/2 rise=1
+meas tran tcross when v(xdut.out1)=v(xdut.out1b) rise=1
 meas tran tdecide when v(xdut.out2)=vdd_cs/2 rise=1
 let slope_v_us = slope_cs*1e-6
 let delay_ns = 1e9*(tstop - tin)
-let decision_ns = 1e9*(tdecide - tin)
+let decision_ns = 1e9*(tdecide - tcross)
 print slope_v_us delay_ns decision_ns
 .endc
 .end
