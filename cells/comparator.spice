@@ -18,10 +18,14 @@ xbleedb out1b VBPCMP VDD VDD sg13_lv_pmos w=2.5u l=1u         ; matches xbleed
 
 * DECISION STAGE
 * Copies of the two load currents meet at out2, which integrates their difference.
-xdown out2 out1b VSS VSS sg13_lv_nmos w=0.66u l=2u            ; 0.3 x xloadb
-xup mid out1 VSS VSS sg13_lv_nmos w=0.66u l=2u                ; 0.3 x xload
-xmirror mid mid VDD VDD sg13_lv_pmos w=0.9u l=2u              ; VSG near VDD/2, so mid sits where out2 decides
-xmirout out2 mid VDD VDD sg13_lv_pmos w=0.9u l=2u             ; matches xmirror
+* With a first-stage gain near 1.4 the copies' noise is not divided away, so they
+* run at 0.6 of the load current. Wider copies alone shorten out2's time constant and
+* widen its noise band, which xc2 narrows again.
+xdown out2 out1b VSS VSS sg13_lv_nmos w=1.32u l=2u            ; 0.6 x xloadb
+xup mid out1 VSS VSS sg13_lv_nmos w=1.32u l=2u                ; 0.6 x xload
+xmirror mid mid VDD VDD sg13_lv_pmos w=1.8u l=2u              ; VSG near VDD/2, so mid sits where out2 decides
+xmirout out2 mid VDD VDD sg13_lv_pmos w=1.8u l=2u             ; matches xmirror
+xc2 out2 VSS cap_cmim w=2.5u l=2.5u                            ; about 10 fF, delay change 2.0 ns at ss_cold
 
 * OUTPUT INVERTERS
 * STOPI is taken after the second inverter, so the logic load stays off the STOP path.

@@ -201,6 +201,33 @@ Front end with the new comparator
    0.335 V, and the front end's mean current without the sequencer is 20.5 uA at
    tt (extracted array, schematic comparator).
 
+Decision stage's noise left out
+   The comparator's noise was first read at the first stage's output, which
+   leaves out the decision stage. With a first-stage gain of only 1.4 the
+   decision stage's copies are not divided away. A .noise at out2 referred to
+   the input by its low-frequency gain gives 172 uV rms at tt, 156 uV of it
+   from the decision stage, against 98 uV from the first stage alone (scratch
+   deck, schematic). At 1.83 pF that is 1.05 fF, which would leave ff_hot near
+   the 1.5 fF limit. The decision noise integrated at out2 goes as kT over its
+   capacitance, so wider copies help only with a capacitor that keeps out2's
+   band. Copies at 1.0 of the load current gave 135 uV alone and 82 uV with a
+   4 x 4 um cap_cmim on out2, but 30.9 uA above the trip at ff_hot. Copies at
+   0.6 with a 3 x 3 um capacitor gave 99 uV and a delay change of 2.55 ns at
+   ss_cold. We use 0.6 with 2.5 x 2.5 um: 108 uV of a 130 uV total at tt, a
+   delay change of 1.66, 2.04 and 1.68 ns and 18.2, 12.3 and 24.3 uA above the
+   trip at tt, ss_cold and ff_hot (``cmpdelay``). The noise bench and the model
+   now read the comparator at out2.
+
+Decision time row
+   The decision time from the first stage's crossing to out2 at mid-rail is
+   14.5, 17.8 and 11.6 ns with the capacitor on out2. It no longer sets the
+   noise band, which comes from out2's own transfer, nor the delay change, which
+   has its own row, so it is printed and not held. What the comparator's delay
+   does bound is how far RAMP runs past the threshold before the stop: RAMP
+   peaks at 0.339, 0.337 and 0.340 V at +50 fF (``frontend``), held within the
+   0.35 V at which the comparator's range and the DAC's margins are checked
+   (row ``ramp_peak``).
+
 Switches and DAC drive
 ----------------------
 

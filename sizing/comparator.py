@@ -36,7 +36,13 @@ CAP_EDGE = 0.04e-15  # F/um
 THRESHOLD = 0.3
 C_PHASE = 1.6e-12
 
-DECISION_RATIO = 0.3  # stage-2 copies of the load current
+DECISION_RATIO = 0.6  # stage-2 copies of the load current
+# With A near 1.4 the decision stage's noise, referred to the input, is as large as the
+# first stage's: it falls with the copies' gm at a fixed decision-node time constant.
+# At 0.3 of the load current it was 156 uV of 172, at 0.6 with xc2 it is 108 uV of 130
+# (.noise at out2 referred to the input, tt); 1.0 put the current above the trip over
+# 25 uA at ff_hot. xc2 narrows out2's noise band, which the wider copies widen.
+DECISION_CAP_SIDE = 2.5  # um, cap_cmim on out2
 MIRROR_LENGTH = 2e-6
 MIRROR_VSG = 0.62  # VDD/2 at tt: mid then sits where out2 decides, so their VSD match
 
@@ -104,5 +110,7 @@ mirror_width, _ = width_for(pmos, MIRROR_LENGTH, mirror_gmid, stage2, 0.1)
 print(f"decision copies: NMOS W = {stage2_width * 1e6:.2f} um, L = {LOAD_LENGTH * 1e6:.0f} um, "
       f"{stage2 * 1e6:.2f} uA a branch at balance")
 print(f"decision mirror: PMOS W = {mirror_width * 1e6:.1f} um, L = {MIRROR_LENGTH * 1e6:.0f} um, gm/ID {mirror_gmid:.1f}")
+decision_cap = CAP_DENSITY * DECISION_CAP_SIDE**2 + CAP_EDGE * 4 * DECISION_CAP_SIDE
+print(f"xc2: cap_cmim {DECISION_CAP_SIDE} x {DECISION_CAP_SIDE} um, {decision_cap * 1e15:.1f} fF on out2")
 print(f"current: {tail * 1e6 + 2 * bleed * 1e6:.1f} uA below the trip, "
       f"about {(tail + 2 * bleed) * (1 + DECISION_RATIO) * 1e6:.1f} uA above, where one copy and the mirror conduct")
