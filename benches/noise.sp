@@ -97,21 +97,27 @@ noise v(vbp) vnoise dec 50 10k 10g
 setplot previous
 wrdata vbp_noise.txt onoise_spectrum
 
-* COMPARATOR TRIP VOLTAGE
+* COMPARATOR TRIP VOLTAGE, DECISION NODE AT MID-RAIL
 dc vinp 0.15 0.45 50u
-meas dc trip_v when v(stop)=$vmid rise=1
+meas dc trip_v when v(xcmp.out2)=$vmid rise=1
 let trip_offset_mv = (trip_v - 0.3)*1e3
 print trip_offset_mv
 set trip = "$&trip_v"
 
-* COMPARATOR NOISE AT THE FIRST STAGE'S OUTPUT
-* Output and input-referred spectra of one analysis give the first stage's transfer.
-* The decision stage's own noise, divided by the first stage's gain, is left out.
+* COMPARATOR NOISE AT THE DECISION NODE
+* Output and input-referred spectra of one analysis give the transfer from INP to out2,
+* so both stages' noise is referred to the input through the whole comparator.
 alter vinp dc = $trip
 alter vinp ac = 1
-noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
+noise v(xcmp.out2) vinp dec 50 10k 10g
 setplot previous
 wrdata comparator_inoise.txt inoise_spectrum
 wrdata comparator_onoise.txt onoise_spectrum
+
+* FIRST STAGE ALONE, FOR ITS SHARE AND ITS OWN BAND
+noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
+setplot previous
+wrdata first_inoise.txt inoise_spectrum
+wrdata first_onoise.txt onoise_spectrum
 .endc
 .end

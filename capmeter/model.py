@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capmeter.noise_post import BOLTZMANN, comparator_noise, ramp_window_integral
+from capmeter.noise_post import BOLTZMANN, comparator_parts, ramp_window_integral
 from capmeter.recover import Edges, recover
 
 PHASES = (0, 1, 2)
@@ -38,11 +38,15 @@ class Parameters:
     q_start: tuple                  # C, charge of the step at START, phases 0, 1, 2
     noise_code: int                 # DAC code of the noise spectra
     gm_array: float                 # S, array current against VBP at noise_code
-    freq: tuple                     # Hz, frequencies of the three spectra
+    freq: tuple                     # Hz, frequencies of every spectrum
     charge_psd: tuple               # A^2/Hz at OUT, array with its bias filter
     vbp_psd: tuple                  # V^2/Hz at VBP
-    comparator_psd: tuple           # V^2/Hz at the input, at the trip point
-    comparator_transfer: tuple      # first stage's |H(f)|^2 / |H(0)|^2 at the trip point
+    comparator_psd: tuple           # V^2/Hz at the input, referred from out2 at the trip point
+    comparator_transfer: tuple      # |H(f)|^2 / |H(0)|^2 from INP to out2 at the trip point
+    comparator_gain: float          # |H(0)|, V/V
+    first_stage_psd: tuple          # V^2/Hz at the input, referred from (out1, out1b)
+    first_stage_transfer: tuple     # |H1(f)|^2 / |H1(0)|^2 from INP to (out1, out1b)
+    first_stage_gain: float         # |H1(0)|, V/V
     code_table: tuple = ()          # ((code, current, conductance), ...) for other codes
 
     def __post_init__(self):
@@ -61,7 +65,7 @@ class Parameters:
                 _numbers(item.name, value)
             else:
                 _numbers(item.name, (value,))
-        positive = ("v_th", "current", "cref", "gm_array")
+        positive = ("v_th", "current", "cref", "gm_array", "comparator_gain", "first_stage_gain")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter '{name}' must be positive, got {getattr(self, name)!r}")
@@ -78,15 +82,17 @@ class Parameters:
             raise ModelError("slopes must rise")
         if min(self.slopes) <= 0 or min(self.decision_times) <= 0:
             raise ModelError("slopes and decision times must be positive")
-        spectra = (self.charge_psd, self.vbp_psd, self.comparator_psd, self.comparator_transfer)
+        spectra = (self.charge_psd, self.vbp_psd, self.comparator_psd, self.comparator_transfer,
+                   self.first_stage_psd, self.first_stage_transfer)
         if min(len(spectrum) for spectrum in spectra) < 10 or any(len(spectrum) != len(self.freq) for spectrum in spectra):
             raise ModelError("the noise spectra need one value at each frequency, at least 10")
         if any(later <= earlier for earlier, later in zip(self.freq, self.freq[1:])):
             raise ModelError("noise frequencies must rise")
-        if min(self.charge_psd + self.vbp_psd + self.comparator_psd + self.comparator_transfer) < 0:
+        if min(sum(spectra, ())) < 0:
             raise ModelError("noise spectra must not be negative")
-        if not math.isclose(self.comparator_transfer[0], 1.0, rel_tol=1e-6):
-            raise ModelError("comparator_transfer must be 1 at the lowest frequency")
+        for name in ("comparator_transfer", "first_stage_transfer"):
+            if not math.isclose(getattr(self, name)[0], 1.0, rel_tol=1e-6):
+                raise ModelError(f"{name} must be 1 at the lowest frequency")
 
     @classmethod
     def from_dict(cls, data):
@@ -249,18 +255,24 @@ def noise_terms(params, phase):
     charge_total = ramp_window_integral(freq, np.asarray(params.charge_psd), period)
     filter_charge = ramp_window_integral(freq, np.asarray(params.vbp_psd) * params.gm_array**2, period)
     dac_charge = max(charge_total - filter_charge, 0.0)
-    comparator_v2, band = comparator_noise(freq, params.comparator_psd, params.comparator_transfer)
+    comparator = comparator_noise(params)
     kelvin = params.temp_c + 273.15
     result = {
         "reset": math.sqrt(BOLTZMANN * kelvin * cap),
         "dac": math.sqrt(dac_charge * scale),
         "filter": math.sqrt(filter_charge) * scale,
-        "comparator": cap * math.sqrt(comparator_v2),
+        "comparator": cap * math.sqrt(comparator["total"]),
     }
     result = {name: value / params.v_th for name, value in result.items()}
     result["ramp"] = math.sqrt(sum(value**2 for value in result.values()))
-    result["band"] = band
+    result["band"] = comparator["band"]
     return result
+
+
+def comparator_noise(params):
+    """The comparator's input-referred variance at out2 (V^2), its parts and bands."""
+    return comparator_parts(params.freq, params.comparator_psd, params.comparator_transfer,
+                            params.first_stage_psd, params.first_stage_transfer)
 
 
 def dc_noise(params, averaged=1):
@@ -305,7 +317,13 @@ def figures(params):
             f"noise_ramp{phase}_ff": noise["ramp"] * 1e15,
             f"noise_band{phase}_mhz": noise["band"] * 1e-6,
         })
+    comparator = comparator_noise(params)
     result.update({
+        "noise_comparator_uv": math.sqrt(comparator["total"]) * 1e6,
+        "noise_comparator_first_uv": math.sqrt(comparator["first"]) * 1e6,
+        "noise_comparator_decision_uv": math.sqrt(comparator["decision"]) * 1e6,
+        "noise_first_stage_uv": math.sqrt(comparator["first_own"]) * 1e6,
+        "noise_first_stage_band_mhz": comparator["first_band"] * 1e-6,
         "v_th_mv": params.v_th * 1e3,
         "current_ua": params.current * 1e6,
         "conductance_ns": params.conductance * 1e9,

@@ -13,14 +13,14 @@ import numpy as np
 from capmeter.frontend_post import NEEDED as FRONTEND_NEEDED
 from capmeter.frontend_post import evaluate
 from capmeter.model import Parameters, figures, predict, times
-from capmeter.noise_post import read_spectrum, stage_transfer
+from capmeter.noise_post import read_spectrum, transfer
 from capmeter.runlog import RunLogError, run_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 FRONTEND = ROOT / "benches" / "frontend.sp"
 SLOPES = (0.06e6, 0.1e6, 0.17e6, 0.3e6, 0.5e6, 0.8e6, 1.3e6, 2.0e6)
-LEVELS = (0, 1, 2)
+LEVELS = (0, 1, 2, 3, 4, 5)
 NOISE_CODE = 20
 JOBS = 2
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -151,7 +151,8 @@ def _dac(folder):
 
 def _noise(folder):
     path, found = simulate("noise", DECKS / "noise.sp", folder, needed=["idac", "gm_array", "trip_mv"])
-    names = ("charge_noise.txt", "vbp_noise.txt", "comparator_inoise.txt", "comparator_onoise.txt")
+    names = ("charge_noise.txt", "vbp_noise.txt", "comparator_inoise.txt", "comparator_onoise.txt",
+             "first_inoise.txt", "first_onoise.txt")
     spectra = [read_spectrum(path / name) for name in names]
     return found, spectra
 
@@ -188,6 +189,8 @@ def parameters(blocks, noise_figures, spectra):
     for other in spectra[1:]:
         if len(other[0]) != len(freq) or not np.allclose(other[0], freq):
             raise SimulationError("noise run: the spectra are not on one frequency grid")
+    _, comparator_shape, comparator_gain = transfer(spectra[2], spectra[3])
+    _, first_shape, first_gain = transfer(spectra[4], spectra[5])
     return Parameters(
         corner=os.environ["SIGNOFF_CORNER"],
         temp_c=float(os.environ["SIGNOFF_TEMP"]),
@@ -207,13 +210,21 @@ def parameters(blocks, noise_figures, spectra):
         q_start=q_start,
         noise_code=NOISE_CODE,
         gm_array=noise_figures["gm_array"],
-        freq=tuple(float(value) for value in freq),
-        charge_psd=tuple(float(value) for value in spectra[0][1]),
-        vbp_psd=tuple(float(value) for value in spectra[1][1]),
-        comparator_psd=tuple(float(value) for value in spectra[2][1]),
-        comparator_transfer=tuple(float(value) for value in stage_transfer(spectra[2], spectra[3])[1]),
+        freq=_floats(freq),
+        charge_psd=_floats(spectra[0][1]),
+        vbp_psd=_floats(spectra[1][1]),
+        comparator_psd=_floats(spectra[2][1]),
+        comparator_transfer=_floats(comparator_shape),
+        comparator_gain=float(np.sqrt(comparator_gain)),
+        first_stage_psd=_floats(spectra[4][1]),
+        first_stage_transfer=_floats(first_shape),
+        first_stage_gain=float(np.sqrt(first_gain)),
         code_table=table,
     )
+
+
+def _floats(values):
+    return tuple(float(value) for value in values)
 
 
 def _number(text):

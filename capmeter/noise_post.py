@@ -62,27 +62,50 @@ def band_integral(freq, psd, f_high, f_low=F_LOW):
     return np.trapezoid(_log_interp(freq, psd, points), points)
 
 
-# COMPARATOR BAND FROM THE FIRST STAGE'S TRANSFER
+# COMPARATOR NOISE REFERRED TO ITS INPUT
 
-def stage_transfer(inoise, onoise):
-    """|H(f)|^2 / |H(0)|^2 of the first stage, from one analysis's input-referred and output spectra."""
+def transfer(inoise, onoise):
+    """|H(f)|^2 / |H(0)|^2 and |H(0)|^2 from one analysis's input-referred and output spectra."""
     (freq, input_psd), (out_freq, output_psd) = inoise, onoise
     if len(freq) != len(out_freq) or not np.allclose(freq, out_freq, rtol=1e-6):
         raise SpectrumError("the comparator's input and output spectra are not on one frequency grid")
     if np.any(input_psd <= 0) or output_psd[0] <= 0:
         raise SpectrumError("the comparator's spectra hold zeros, so its transfer is unknown")
     gain = output_psd / input_psd
-    return freq, gain / gain[0]
+    return freq, gain / gain[0], gain[0]
 
 
-def comparator_noise(freq, input_psd, transfer, f_low=F_LOW):
-    """Input noise shaped by the first stage, integrated to the top of the sweep, and its equivalent band."""
-    freq, input_psd, transfer = (np.asarray(values, dtype=float) for values in (freq, input_psd, transfer))
-    variance = band_integral(freq, input_psd * transfer, freq[-1], f_low)
-    band = band_integral(freq, transfer, freq[-1], f_low)
+def shaped_noise(freq, input_psd, shape, f_low=F_LOW):
+    """Input-referred noise through a transfer of shape |H(f)|^2 / |H(0)|^2, to the top of the sweep, and its band."""
+    freq, input_psd, shape = (np.asarray(values, dtype=float) for values in (freq, input_psd, shape))
+    variance = band_integral(freq, input_psd * shape, freq[-1], f_low)
+    band = band_integral(freq, shape, freq[-1], f_low)
     if not band > 0:
-        raise ValueError("the comparator's first stage has no noise band")
+        raise ValueError("the comparator's transfer has no noise band")
     return variance, band
+
+
+def comparator_parts(freq, total_psd, total_shape, first_psd, first_shape):
+    """The comparator's input-referred variance at its decision node and its parts, V^2.
+
+    total_* come from the analysis at out2, first_* from the one at (out1, out1b). The first
+    stage's share is its own input noise through the whole transfer; the rest is the decision
+    stage's. The first stage's own variance through its own transfer is kept beside them.
+    """
+    for values in (total_psd, total_shape, first_psd, first_shape):
+        if len(values) != len(freq):
+            raise SpectrumError("the comparator's two noise analyses are not on one frequency grid")
+    total, band = shaped_noise(freq, total_psd, total_shape)
+    first, _ = shaped_noise(freq, first_psd, total_shape)
+    own, first_band = shaped_noise(freq, first_psd, first_shape)
+    return {
+        "total": total,
+        "band": band,
+        "first": min(first, total),
+        "decision": max(total - first, 0.0),
+        "first_own": own,
+        "first_band": first_band,
+    }
 
 
 # TERMS OF ONE PHASE
@@ -104,12 +127,20 @@ def phase_terms(cap, period, charge, vbp, gm_array, comparator_v2, kelvin):
     return terms
 
 
-def estimate(figures, charge, vbp, comparator_in, comparator_out, temp_c):
+def _same_grid(one, other):
+    if len(one[0]) != len(other[0]) or not np.allclose(one[0], other[0], rtol=1e-6):
+        raise SpectrumError("the comparator's two noise analyses are not on one frequency grid")
+
+
+def estimate(figures, charge, vbp, comparator_in, comparator_out, first_in, first_out, temp_c):
     kelvin = temp_c + 273.15
     if figures["idac"] <= 0:
         raise ValueError(f"DAC current {figures['idac']!r} is not positive")
-    freq, transfer = stage_transfer(comparator_in, comparator_out)
-    comparator_v2, band = comparator_noise(freq, comparator_in[1], transfer)
+    _same_grid(comparator_in, first_in)
+    freq, shape, gain = transfer(comparator_in, comparator_out)
+    _, first_shape, first_gain = transfer(first_in, first_out)
+    parts = comparator_parts(freq, comparator_in[1], shape, first_in[1], first_shape)
+    comparator_v2 = parts["total"]
     result = {}
     phases = {}
     for k in PHASES:
@@ -124,9 +155,15 @@ def estimate(figures, charge, vbp, comparator_in, comparator_out, temp_c):
     result["worst_phase"] = worst
     result.update({f"{name}_ff": phases[worst][name] for name in TERMS})
     result["cap_noise_ff"] = phases[worst]["total"]
-    result["comparator_band_mhz"] = band / 1e6
-    result["comparator_sv_nv"] = math.sqrt(comparator_v2 / band) * 1e9
+    result["comparator_band_mhz"] = parts["band"] / 1e6
+    result["comparator_sv_nv"] = math.sqrt(comparator_v2 / parts["band"]) * 1e9
     result["comparator_uv"] = math.sqrt(comparator_v2) * 1e6
+    result["comparator_first_uv"] = math.sqrt(parts["first"]) * 1e6
+    result["comparator_decision_uv"] = math.sqrt(parts["decision"]) * 1e6
+    result["comparator_gain"] = math.sqrt(gain)
+    result["first_stage_uv"] = math.sqrt(parts["first_own"]) * 1e6
+    result["first_stage_band_mhz"] = parts["first_band"] / 1e6
+    result["first_stage_gain"] = math.sqrt(first_gain)
     return result
 
 
@@ -138,6 +175,8 @@ def main():
         read_spectrum(folder / "vbp_noise.txt"),
         read_spectrum(folder / "comparator_inoise.txt"),
         read_spectrum(folder / "comparator_onoise.txt"),
+        read_spectrum(folder / "first_inoise.txt"),
+        read_spectrum(folder / "first_onoise.txt"),
         float(os.environ["SIGNOFF_TEMP"]),
     ))
 

@@ -25,6 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CREF_NOMINAL = 500e-15
 STEPS = (-100e-15, 100e-15)
 AVERAGES = (1, 4, 16, 64)
+NOISE_CHECK = "make noise-check, 64 seeds, not yet run on this comparator"
+SUPPLY_PARTS = ("analog_ua", "logic_ua", "logic_clock_ua", "logic_sequential_ua", "logic_combinational_ua", "idd_ua")
 
 
 # MODEL ERROR BUDGET
@@ -92,12 +94,26 @@ def frontend_figures(run, corner, step):
     return figures_of(folder, ("t0_ns", "t1_ns", "t2_ns", "cref_ff", "dc_error_ff"))
 
 
-def model_figures(run):
-    folder = Path(run) / "spec" / "model" / "tt_cx_step_50f"
-    path = folder / "command.log"
+def command_figures(folder, names=()):
+    path = Path(folder) / "command.log"
     if not path.exists():
         raise RunFolderError(f"{path} is missing")
-    return figures.read_figures(path.read_text(errors="replace"))
+    found = figures.read_figures(path.read_text(errors="replace"))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunFolderError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def model_figures(run):
+    return command_figures(Path(run) / "spec" / "model" / "tt_cx_step_50f")
+
+
+def supply_figures(run):
+    folders = sorted((Path(run) / "spec" / "supply").glob("tt_cx_step_*"))
+    if len(folders) != 1:
+        raise RunFolderError(f"expected one supply run at tt in {run}, found {len(folders)}")
+    return command_figures(folders[0], SUPPLY_PARTS)
 
 
 # PLOTS FROM THE MODEL
@@ -171,6 +187,7 @@ def gather(run, runs):
             "mismatch": mismatch,
             "mismatch_sigma": statistics.stdev(mismatch),
             "noise": row_values(values, "noise", corner)[0],
+            "noise_terms": figures.noise_terms(run, corner),
             "noise_dc": [dc_noise(at_step(params, 0.0), count) for count in AVERAGES],
             "cref": cref,
             "gain": CREF_NOMINAL / cref - 1,
@@ -181,6 +198,7 @@ def gather(run, runs):
             "sweep_worst": None,
         }
     data["supply"] = row_values(values, "supply_current", "tt")[0]
+    data["supply_parts"] = supply_figures(run)
     data["agreement"] = row_values(values, "model_agreement", "tt")[0]
     data["model"] = model_figures(run)
     return data
@@ -282,8 +300,8 @@ def document(data, label, sweep_label, sweep_rows):
                  *(fmt(corners[c]["delay_change"]) for c in CORNERS), "cmpdelay, schematic"))
     rows.append(("Bias settling after power-up (us)", "at most 50",
                  *(fmt(corners[c]["startup"], 1) for c in CORNERS), "startup"))
-    rows.append(("Supply current, code 20, one measurement (uA)", "at most 45", fmt(data["supply"], 1), "", "",
-                 "frontend"))
+    rows.append(("Supply current of the IP, code 20, one measurement (uA)", "at most 45", fmt(data["supply"], 1), "",
+                 "", "supply"))
     rows.append(("Model less transistors, dC at +50 fF (fF)", "within 1.5", fmt(data["agreement"], 3, True), "", "",
                  "model"))
     add(table(("Figure", "Limit", "tt", "ss_cold", "ff_hot", "Bench"), rows))
@@ -313,6 +331,30 @@ def document(data, label, sweep_label, sweep_rows):
     add("dac_drive steers every bit to the dump node once the comparator trips, so each ramp stops in")
     add("hardware a few millivolts above the threshold. The switches hold RAMP at VSS while RST is high and")
     add("close exactly one select path in every phase (the dummy path in phase 0).")
+    add("")
+
+    add("Supply current")
+    add("--------------")
+    add("")
+    parts = data["supply_parts"]
+    add(f"The supply bench of the {label} runs one measurement at tt, code 20 and 0 fF twice: the front end as")
+    add("transistors (the REF resistor's current included), and the sequencer's routed netlist in a gate-level")
+    add("simulation with the kit's cell models and the front end's STOP times. OpenSTA takes the logic's power")
+    add("from that activity, the netlist's parasitics and the kit's typical Liberty. Both currents are means")
+    add("from the first START to DONE.")
+    add("")
+    rows = [
+        ("Analog blocks and REF resistor", fmt(parts["analog_ua"], 2), "transistors, extracted array"),
+        ("Sequencer, clock tree", fmt(parts["logic_clock_ua"], 2), "routed netlist, typical Liberty"),
+        ("Sequencer, registers", fmt(parts["logic_sequential_ua"], 2), "routed netlist, typical Liberty"),
+        ("Sequencer, gates", fmt(parts["logic_combinational_ua"], 2), "routed netlist, typical Liberty"),
+        ("Sequencer", fmt(parts["logic_ua"], 2), "routed netlist, typical Liberty"),
+        ("Whole IP (limit 45)", fmt(parts["idd_ua"], 2), ""),
+    ]
+    add(table(("Part", "Current (uA)", "Source"), rows))
+    add("")
+    add("The sequencer's registers are clocked through the kit's clock gate only in the cycles where they can")
+    add("change, so about eight of its 33 flip-flops see a clock edge in an average cycle of a measurement.")
     add("")
 
     add("Timing of a measurement")
@@ -408,17 +450,24 @@ def document(data, label, sweep_label, sweep_rows):
     add("-----")
     add("")
     add("The noise per ramp is the root sum of squares of the reset kT/C, the DAC's channel noise over the")
-    add("ramp window, the bias filter's noise and the comparator's input noise shaped by the transfer of its")
-    add("first stage, each from .noise, for the worst of the three phases. dC takes three ramps, so its")
-    add("noise is larger than one ramp's and falls with the square root of the number of measurements")
+    add("ramp window, the bias filter's noise and the comparator's noise, each from .noise, for the worst of")
+    add("the three phases. The comparator is read at its decision node and referred to its input by that")
+    add("node's gain, so the noise of both its stages counts, each through its own band. dC takes three ramps,")
+    add("so its noise is larger than one ramp's and falls with the square root of the number of measurements")
     add("averaged.")
     add("")
-    rows = [(c, fmt(corners[c]["noise"], 3), *(fmt(value * 1e15) for value in corners[c]["noise_dc"])) for c in CORNERS]
-    add(table(("Corner", "Per ramp (fF rms)", *(f"dC, {count} averaged" for count in AVERAGES)), rows))
+    rows = []
+    for corner in CORNERS:
+        terms = corners[corner]["noise_terms"]
+        rows.append((corner, *(fmt(terms[name], 3) for name in figures.NOISE_TERMS), fmt(corners[corner]["noise"], 3)))
+    add(table(("Corner", "Reset kT/C", "DAC", "Bias filter", "Comparator", "Per ramp (fF rms)"), rows))
     add("")
-    add("The per-ramp figures are the noise bench's (worst phase, schematic estimate with the extracted")
-    add("array), the dC figures the model's at code 20 and 0 fF. The comparator term is checked at tt by")
-    add("seeded transients of the comparator with its own input noise (make noise-check, 64 seeds).")
+    rows = [(c, *(fmt(value * 1e15) for value in corners[c]["noise_dc"])) for c in CORNERS]
+    add(table(("Corner", *(f"dC, {count} averaged (fF rms)" for count in AVERAGES)), rows))
+    add("")
+    add("The per-ramp terms are the noise bench's (worst phase, schematic estimate with the extracted array),")
+    add("the dC figures the model's at code 20 and 0 fF. The comparator term is checked at tt by seeded")
+    add(f"transients of the comparator with its own noise put back at both stages' inputs ({NOISE_CHECK}).")
     add("")
     add(".. image:: figures/noise_terms.png")
     add("")

@@ -347,7 +347,7 @@ Model, sequencer and co-simulation
 Phase capacitance deck without an operating point at ss_cold
    The model's phase-capacitance deck (``benches/model/phases.sp``) held RAMP
    near 0 V with its probe, and the operating point failed at ss_cold. The probe
-   now starts at mid-ramp and sweeps up and down through 0.05, 0.15 and 0.25 V.
+   now starts at mid-ramp and sweeps up and down through its levels.
 
 Noise runs that ignored their seed
    ngspice keeps the first seed option it reads, so the seeded comparator runs
@@ -391,6 +391,20 @@ Gate-level run that never left reset
    sequencer's registers nor the tester's were reset, GO stayed unknown and no
    measurement started. RST_N now starts unknown and falls at 1 ns, which every
    process sees, as d_cosim's first input does in the front end.
+
+START charge counted twice in the model
+   With the band-limited comparator the model's t0 came out 2.10 ns after the
+   transistors' (t1 and t2 1.50 and 1.38 ns), against the 2 ns row, while its
+   comparator delay matched the front end's to 0.04 ns (the crossings of RAMP
+   taken from a rerun of the front-end deck at tt). RAMP's capacitance is
+   highest just above 0 V with this comparator (1314 fF at 25 mV against
+   1236 fF at 175 mV in phase 0), and the injection deck took the START step
+   from the ramp's line through 60 and 120 ns, where the capacitance is lower.
+   That line ran back too steeply and made the step 0.7 mV too large, so the
+   extra charge near 0 V entered both the step and the capacitance levels. The
+   line now runs through 10 and 30 ns, and the capacitance probe uses six levels
+   from 0.025 to 0.275 V. The model's t0, t1 and t2 are 0.71, 1.00 and 0.92 ns
+   from the transistors' and its dC is 0.36 fF below theirs (``model`` at tt).
 
 Noise floor
 -----------

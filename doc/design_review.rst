@@ -24,7 +24,7 @@ the benches; no limit of the specification was eased.
        input noise at most 19 nV/rtHz. The noise bench measures t_r at each
        corner's phase-1 slope and integrates S_v over 1/(1.5 t_r).
      - ``cmpdelay`` (``cmp_delay_change``), ``noise`` (``noise``, term
-       ``comparator_ff`` with ``tr_ns``)
+       ``comparator_ff``); the band of 1/(1.5 t_r) was replaced, see R28
    * - R2
      - VBP's RC filter holds kT/C_f below 1/T, shifting every unit's current for
        a whole ramp: 0.68 fF with 2 pF, 1.2 fF with 0.67 pF.
@@ -205,8 +205,58 @@ findings changed the benches and the sign-off configuration.
        corner, while in the IP VBPCMP follows I_REF = (VDD - VSG)/R_ext.
      - serious
      - Each comparator copy is biased by its own bias cell with R_ext.
-     - ``cmpdelay`` (``cmp_delay_change``, ``cmp_decision_time``,
-       ``cmp_tail_margin``)
+     - ``cmpdelay`` (``cmp_delay_change``, ``cmp_tail_margin``,
+       ``cmp_current``)
+   * - R24
+     - The supply row counted the analog blocks alone. The sequencer's 35
+       flip-flops at 10 MHz, on the routed netlist with its SPEF and the typical
+       Liberty, take 26.1 uW with every input quiet, so the IP drew about 63 uA
+       at tt against the 45 uA limit.
+     - blocking
+     - The ``supply`` bench measures the whole IP over one measurement: the
+       transistor front end with the REF resistor, and the sequencer's routed
+       netlist in a gate-level run with the front end's STOP times, its
+       activity read by OpenSTA at the typical Liberty. The sequencer gates its
+       clocks with the kit's clock gate, and the comparator is band-limited
+       (R28).
+     - ``supply`` (``supply_current``; ``analog_ua`` and ``logic_ua`` printed
+       beside it)
+   * - R28
+     - A band-limited first stage delays the ramp by tau before the decision
+       stage moves, so a decision time from the input crossing can't hold 10 ns
+       and the band 1/(1.5 t_r) describes neither stage. With a first-stage gain
+       near 1.4 the decision stage's noise is not divided away: read at out2 it
+       was 156 of 172 uV rms at tt.
+     - serious
+     - Diode loads set the pole, so tau follows the tail current; dV >= 4 S tau
+       at 1.0 V/us and ss_cold. The comparator's noise is read at its decision
+       node and referred to the input by that node's gain, so both stages and
+       both bands count. The decision copies run at 0.6 of the load current
+       with a capacitor on out2. The decision time is printed; RAMP's peak is
+       held within 0.35 V.
+     - ``cmpdelay`` (``cmp_delay_change``, ``cmp_tail_margin``,
+       ``cmp_kickback``, ``cmp_current``); ``frontend`` (``ramp_peak``);
+       ``noise`` (``noise``, term ``comparator_ff``); ``make noise-check``
+   * - R29
+     - The supply budget's sum was wrong, and gating at 10 MHz still leaves
+       about 23 flip-flops clocked through a measurement plus a clock tree that
+       the synthesised netlist lacks.
+     - serious
+     - Each register group has its own clock gate, enabled only in the cycles
+       where its value can change, and the clock tree uses the smallest buffer.
+       The logic's current is taken on the routed netlist with its parasitics.
+       CLK stays at 10 MHz, so the co-simulated front end keeps its CPU time.
+     - ``supply`` (``supply_current``, ``logic_ua``); ``seqbench``,
+       ``seqreset``, ``seqflow`` (the sequencer rows, the gated clocks included)
+   * - N1
+     - The seeded noise check drove the comparator with trrandom type 1, a
+       uniform source whose rms is PARAM1/sqrt(3), while its level was computed
+       as a Gaussian sigma, so it read the comparator term sqrt(3) low.
+     - serious
+     - The check uses trrandom type 2 (Gaussian), and a test samples the source
+       line in ngspice and holds its rms to its sigma. It also injects the
+       decision stage's noise at the decision stage's input (R28).
+     - ``make noise-check``; tests/test_noise_check.py
    * - L1
      - A layout slip leaves one unit's steering drain off OUT (a missing Via1
        under its OUT strap), so bit 3 carries seven units.

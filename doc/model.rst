@@ -42,10 +42,19 @@ of squares of four terms, each printed on its own:
   sin^2(pi f T)/(pi f)^2 from 10 kHz with T the phase's own charge time;
 * bias filter: the VBP noise times the array's gm, through the same window;
 * comparator: C_k sqrt(integral of S_v G from 10 kHz) / V_th, with S_v the
-  comparator's input noise at its trip point and G(f) the power gain of its
-  first stage to the differential output (out1, out1b) over its value at
-  10 kHz, both from the same .noise analysis. The integral of G is the
-  equivalent noise band, 1/(4 tau) for one pole at tau.
+  comparator's noise at its decision node (out2) referred to the input, at the
+  trip point where out2 sits at mid-rail, and G(f) the power gain from INP to
+  out2 over its value at 10 kHz, both from the same .noise analysis. The
+  integral is the noise at out2 divided by the low-frequency gain squared, so
+  it holds both stages. The integral of G is the equivalent noise band, 1/(4
+  (tau1 + tau2)) for two poles.
+
+The comparator's term is split in two. The first stage's share is the
+first stage's own input-referred noise S_1 (from the analysis at out1 and
+out1b) through the same G, and the decision stage's share is the rest,
+(S_v - S_1) through G. The model and the ``noise`` bench print both parts in uV
+rms at the input, and beside them the first stage alone through its own
+transfer and its band, which the transient check needs.
 
 The window and band integrals are those of ``capmeter/noise_post.py``. For dC
 the three ramps are taken as independent, weighted by the partial derivatives of
@@ -70,17 +79,18 @@ t_d(S), t_r(S)      comparator.sp, 8 runs       comparator biased from the bias 
 V_th                comparator.sp               DC sweep, own trip at the stage-2 output
 I_0, g, codes       dac.sp                      bias and array, every code, OUT from 0 to 0.3 V
 C_k                 phases.sp                   front end with START high, RAMP swept by a probe
-                                                at 1 V/us up and down through 0.05, 0.15 and
-                                                0.25 V; mean of the three
+                                                at 1 V/us up and down through six levels,
+                                                0.025 to 0.275 V; mean of the six
 Ron, C_far, Cref    switches.sp                 switches cell, RAMP held at 0.3 V, 1 V AC on the
                                                 selected far pin with its loads; Cref from the
                                                 cell's own capacitor element
 Q_release, Q_start  injection.sp                front end, three phases with 300 ns ramps; RAMP
                                                 before and after the release, and the ramp's line
-                                                through 60 and 120 ns taken back to START
+                                                through 10 and 30 ns taken back to START
 spectra, gm         noise.sp                    .noise of the array with its bias filter, of VBP,
                                                 and of the comparator at its trip point, output
-                                                at the first stage and referred to the input
+                                                at out2 and, for the first stage's share, at
+                                                (out1, out1b), each referred to the input
 ==================  ==========================  ==================================================
 
 Terms at tt
@@ -130,19 +140,42 @@ Devices are silent in a transient, so ``make noise-check``
 (``signoff sim benches/outside_ci.toml noisecheck --corner tt
 --at cx_step=50f``, ``capmeter/noise_check.py`` with
 ``benches/model/comparator_noise.sp``) runs the block decks for the phase-1
-slope and the spectra, then puts the comparator's input noise back as a seeded
-``trrandom`` source in series with its input. The source holds Gaussian steps of
-0.2 ns (type 2, sigma then mean), white to about 2.5 GHz, with
-sigma = sqrt(S_w / (2 x 0.2 ns)). S_w is the white level that gives the
-estimate's comparator variance through the first stage's own band, the
-integral of S_v G divided by the equivalent band, so the check
-tests the estimate and not a level of its own. The steps start a third of a
-step late, because a step on the ramp's corner stalls the solver. The
-comparator is biased from the bias cell with R_ext and driven through 1 kOhm
-at the phase-1 slope, and 64 seeds run two at a time. The spread of the STOP
-edge is converted to capacitance as the noise bench does, times the slope and
-C_1 over the threshold, and printed with its 90% interval (chi-square on 63
-degrees of freedom). A test runs the source line alone in ngspice and checks
+slope and the spectra, then puts the comparator's noise back where it arises,
+as two seeded ``trrandom`` sources. Each holds Gaussian steps of 0.2 ns (type
+2, sigma then mean), white to about 2.5 GHz, with sigma = sqrt(S_w / (2 x 0.2
+ns)) for a white level S_w:
+
+* At the comparator's input, in series with the ramp, for the first stage.
+  Its S_w gives the first stage's own variance (the integral of S_1 G_1)
+  through the first stage's own band.
+* In series with the gate of xdown, for the decision stage. Referred to its
+  input (out1 - out1b) the decision stage's noise is S_dec = (S_v - S_1)
+  |H_1|^2, and S_w gives its variance at out2, the integral of S_dec
+  |H/H_1|^2, through the path from that source to out2.
+
+The second source needs a noisy copy of the comparator. The check takes the
+comparator's subcircuit from signoff's cell netlist, renames it
+``comparator_noisy`` and inserts the source between out1b and xdown's gate,
+so it never holds a second hand-written cell. It fails if the subcircuit or a
+single xdown line is missing. The path from the source to out2 comes from an
+AC run of that copy at the trip point (``benches/model/decision_transfer.sp``),
+weighted by the held steps' sinc^2 spectrum. It is not |H/H_1|^2 from the two
+noise analyses. Above about 100 MHz the input reaches out2 by paths other than
+the differential first-stage output, so that ratio rises again, and its
+integral to 10 GHz (917 MHz at tt, against 11.5 MHz for the source's own
+path) would set the source far too low. The check
+fails if the source's low-frequency gain to out2 differs from |H(0)/H_1(0)| by
+more than 25%.
+
+Both levels follow the estimate, so the check tests the estimate and not a
+level of its own. The steps start a third of a step late, because a step on
+the ramp's corner stalls the solver. The comparator is biased from the bias
+cell with R_ext and driven through 1 kOhm at the phase-1 slope, and 64 seeds
+run two at a time. The spread of the STOP edge is converted to capacitance as
+the noise bench does, times the slope and C_1 over the threshold, and printed
+with its 90% interval (chi-square on 63 degrees of freedom) beside the
+estimate. The estimate stands if the two agree within 25%, and the check
+fails otherwise. A test runs the input source line alone in ngspice and checks
 that the held steps have the set sigma and a Gaussian kurtosis.
 
 The first version of the check drew uniform steps (type 1), whose rms is
@@ -164,9 +197,32 @@ Band estimate, 1/(1.5 t_r)       0.80 fF rms
 ===============================  ===================
 
 The band estimate is the comparator term of the terms at tt above. It was
-conservative by a factor of 1.3 for that comparator. The estimate now takes the
-band from the first stage's transfer, and the check's level follows it. The
-check has not yet been run on a comparator with a band-limited first stage.
+conservative by a factor of 1.3 for that comparator.
+
+The check with both sources was run once on the comparator of commit 7afe2a9
+(band-limited first stage, decision copies at 0.6 of the load current and a
+2.5 x 2.5 um cap_cmim on out2), with ``make noise-check`` at tt, the DAC array
+extracted and the other blocks as schematics. It took 11.6 minutes of CPU.
+
+=================================  ==========================================
+Figure at tt, phase-1 slope        Value
+=================================  ==========================================
+Slope, C_1                         0.569 V/us, 1.760 pF
+Input source                       30.2 nV/rtHz (sigma 1.51 mV), first stage's
+                                   band 10.3 MHz
+Source in xdown's gate             42.9 nV/rtHz (sigma 2.15 mV), gain 35.1 to
+                                   out2 (34.3 from the spectra), band 11.5 MHz
+Band of |H/H_1|^2 to 10 GHz        917 MHz
+STOP spread, 64 seeds              0.296 ns rms
+Same in capacitance                0.983 fF rms
+90% interval                       0.859 to 1.154 fF
+Estimate, phase 1                  0.760 fF rms (first stage 0.425, decision
+                                   stage 0.630)
+=================================  ==========================================
+
+The seeded spread is 1.29 times the estimate, so the two do not agree within
+25% and the estimate does not stand at tt. The spread is the larger, and the
+whole 90% interval lies above the estimate.
 
 Sweep over step and code
 ------------------------

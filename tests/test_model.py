@@ -110,20 +110,31 @@ def test_noise_terms_match_the_hand_budget(ideal):
     assert terms["reset"] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 * 1.5e-12) / 0.3, rel=1e-9)
     assert terms["dac"] * 1e15 == pytest.approx(math.sqrt(1.2e-25 * 450e-9 / 2) / 0.3 * 1e15, rel=0.03)
     assert terms["filter"] == pytest.approx(0.0, abs=1e-21)
-    # 19 nV/rtHz through a first stage with one pole at 20 ns, a band of 1/(4 tau) = 12.5 MHz
+    # 19 nV/rtHz to out2 through poles at 15 and 5 ns, a band of 1/(4 x 20 ns) = 12.5 MHz
     assert terms["band"] == pytest.approx(12.5e6, rel=0.01)
     assert terms["comparator"] * 1e15 == pytest.approx(1.5e-12 * 19e-9 * math.sqrt(12.5e6) / 0.3 * 1e15, rel=0.01)
     assert terms["ramp"] ** 2 == pytest.approx(
         terms["reset"] ** 2 + terms["dac"] ** 2 + terms["filter"] ** 2 + terms["comparator"] ** 2)
 
 
-def test_comparator_term_follows_the_first_stage_not_the_decision_time(ideal):
+def test_comparator_term_follows_the_transfer_to_out2_not_the_decision_time(ideal):
     slower = replace(ideal, decision_times=tuple(2 * value for value in ideal.decision_times))
     assert noise_terms(slower, 1)["comparator"] == pytest.approx(noise_terms(ideal, 1)["comparator"], rel=1e-12)
     narrow = replace(ideal, comparator_transfer=tuple(value / 4 if index else value
                                                       for index, value in enumerate(ideal.comparator_transfer)))
     assert noise_terms(narrow, 1)["comparator"] == pytest.approx(noise_terms(ideal, 1)["comparator"] / 2, rel=0.01)
     assert noise_terms(ideal, 2)["comparator"] / noise_terms(ideal, 1)["comparator"] == pytest.approx(1.55 / 1.5)
+
+
+def test_comparator_parts_match_the_hand_figures(ideal):
+    # out2: 19 nV/rtHz; first stage: 10 nV/rtHz, one pole at 15 ns
+    result = figures(ideal)
+    root_band = math.sqrt(12.5e6)
+    assert result["noise_comparator_uv"] == pytest.approx(19e-3 * root_band, rel=0.01)
+    assert result["noise_comparator_first_uv"] == pytest.approx(10e-3 * root_band, rel=0.01)
+    assert result["noise_comparator_decision_uv"] == pytest.approx(math.sqrt(361 - 100) * 1e-3 * root_band, rel=0.01)
+    assert result["noise_first_stage_uv"] == pytest.approx(10e-3 * math.sqrt(1 / 60e-9), rel=0.01)
+    assert result["noise_first_stage_band_mhz"] == pytest.approx(1e3 / 60, rel=0.01)
 
 
 def test_dc_noise_falls_with_the_root_of_n(ideal):
@@ -170,7 +181,8 @@ def test_missing_file_fails(tmp_path):
     ("current", float("nan")), ("v_th", float("inf")), ("cref", -1e-15), ("ron", (400.0, 400.0)),
     ("code", 40), ("slopes", (1e6, 0.5e6, 2e6, 3e6, 4e6, 5e6)), ("delays", (1e-9,) * 5),
     ("comparator_transfer", (1.0,) * 60), ("comparator_transfer", (2.0,) + (1.0,) * 60),
-    ("comparator_transfer", (1.0, -0.5) + (1.0,) * 59),
+    ("comparator_transfer", (1.0, -0.5) + (1.0,) * 59), ("first_stage_transfer", (0.5,) * 61),
+    ("first_stage_psd", (1e-16,) * 60), ("first_stage_gain", 0.0), ("comparator_gain", -50.0),
 ])
 def test_bad_values_fail(name, value):
     data = json.loads((CASES / "ideal.json").read_text())

@@ -1,11 +1,10 @@
-Comparator STOP edge with a seeded input noise source, phase-1 ramp slope
+Comparator STOP edge with seeded noise sources at both stages' inputs, phase-1 ramp slope
 .include ../../cells/bias.spice
-.include ../../cells/comparator.spice
 
 .param slope=0.67e6
 .param rext=338k
 .param tedge=10n
-.param sigma=1m tnoise=0.2n
+.param sigma=1m sigma_decision=1m tnoise=0.2n
 .csparam vdd_cs={vdd}
 .csparam tend_cs={tedge + 0.36/slope + 60n}
 
@@ -18,15 +17,16 @@ vrefsrc vrefs 0 0.3
 rref vrefs inn 1k
 cref inn 0 10p
 
-* RAMP FROM 0 V THROUGH 1 KOHM, AND THE INPUT-REFERRED NOISE IN SERIES
-* Devices are silent in a transient, so the comparator's own noise is put back at its input as
+* RAMP FROM 0 V THROUGH 1 KOHM, AND THE FIRST STAGE'S INPUT-REFERRED NOISE IN SERIES
+* Devices are silent in a transient, so the comparator's own noise is put back where it arises, as
 * held Gaussian steps of tnoise (trrandom type 2, sigma then mean), white up to about 1/(2 tnoise).
-* The level is the one that gives the estimate's variance through the first stage's band.
 * The steps are offset by a third of tnoise, because a step on the ramp's corner stalls the solver.
+* The decision stage's source (sigma_decision) sits in the gate of xdown inside comparator_noisy,
+* a copy of the comparator that the check builds from the cell netlist.
 vramp rs 0 pwl(0 0 {tedge} 0 {tedge + 0.4/slope} 0.4)
 rramp rs inp_clean 1k
 vnoise inp inp_clean dc 0 trrandom(2 {tnoise} {tnoise/3} {sigma} 0)
-xdut vdd 0 inp inn vbpcmp stop stopi comparator
+xdut vdd 0 inp inn vbpcmp stop stopi comparator_noisy
 cstop stop 0 1p
 xwstopi stopi 0 cparasitic c=10f
 

@@ -66,7 +66,9 @@ tran 0.5n $&tstop_cs
 let vmid = vdd_cs/2
 
 * RAMP HELD, AFTER THE RELEASE AND AT START
-* The START value is the ramp's line through 60 and 120 ns after START, taken back to the START edge.
+* The START value is the ramp's line through 10 and 30 ns after START, taken back to the START edge.
+* RAMP's capacitance is highest near 0 V (1314 fF at 25 mV against 1236 fF at 175 mV in phase 0
+* at tt), and a line taken later would count that charge again beside the levels of phases.sp.
 foreach phase 0 1 2
   let t_phase = p0_cs + $phase*tphase_cs
   let t_hold = t_phase + 4*tclk_cs - 5n
@@ -75,15 +77,15 @@ foreach phase 0 1 2
   meas tran v_hold find v(ramp) at=$&t_hold
   meas tran v_release find v(ramp) at=$&t_release
   meas tran t_start when v(start)=$&vmid rise=$&edge
-  let t_early = t_start + 60n
-  let t_late = t_start + 120n
+  let t_early = t_start + 10n
+  let t_late = t_start + 30n
   meas tran v_early find v(ramp) at=$&t_early
   meas tran v_late find v(ramp) at=$&t_late
   meas tran stop_high max v(stop) from=$&t_release to=$&t_late
   let v_hold_mv = 1e3*v_hold
   let v_release_mv = 1e3*v_release
-  let v_start_mv = 1e3*(2*v_early - v_late)
-  let slope_v_us = (v_late - v_early)/60n*1e-6
+  let v_start_mv = 1e3*(1.5*v_early - 0.5*v_late)
+  let slope_v_us = (v_late - v_early)/20n*1e-6
   echo "v_hold{$phase}_mv = $&v_hold_mv"
   echo "v_release{$phase}_mv = $&v_release_mv"
   echo "v_start{$phase}_mv = $&v_start_mv"

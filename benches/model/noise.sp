@@ -1,4 +1,4 @@
-Noise spectra of the charge path, the bias filter and the comparator's first stage at its trip point
+Noise spectra of the charge path, the bias filter and the comparator at its trip point
 .include ../../cells/bias.spice
 .include ../../cells/dac_array.spice
 .include ../../cells/comparator.spice
@@ -58,13 +58,18 @@ let trip_mv = 1e3*trip_v
 print trip_mv
 set trip = "$&trip_v"
 
-* FIRST STAGE'S OUTPUT AND INPUT-REFERRED NOISE, WHICH GIVE ITS TRANSFER
-* The decision stage's own noise, divided by the first stage's gain, is left out.
+* COMPARATOR NOISE AT THE DECISION NODE, WHICH GIVES THE TRANSFER FROM INP TO OUT2
 alter vinp dc = $trip
 alter vinp ac = 1
-noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
+noise v(xcmp.out2) vinp dec 50 10k 10g
 setplot previous
 wrdata comparator_inoise.txt inoise_spectrum
 wrdata comparator_onoise.txt onoise_spectrum
+
+* FIRST STAGE ALONE, FOR ITS SHARE AND ITS OWN BAND
+noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
+setplot previous
+wrdata first_inoise.txt inoise_spectrum
+wrdata first_onoise.txt onoise_spectrum
 .endc
 .end

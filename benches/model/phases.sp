@@ -4,8 +4,8 @@ Capacitance at RAMP in each phase while the DAC ramps, from the front end with R
 .param cx_step=0
 .param rext=338k
 .param cp=1p croute=100f cx0=500f
-.param tblock=340n tlevel=80n tfirst=60n sweep=1e6 swing=10m
-.param v0=0.05 v1=0.15 v2=0.25
+.param tblock=580n tlevel=80n tfirst=60n sweep=1e6 swing=10m
+.param v0=0.025 v1=0.075 v2=0.125 v3=0.175 v4=0.225 v5=0.275
 .csparam tblock_cs={tblock}
 .csparam tlevel_cs={tlevel}
 .csparam tfirst_cs={tfirst}
@@ -24,7 +24,7 @@ rref ref 0 {rext}
 
 * PHASE PINS THROUGH KIT BUFFERS
 * RST stays low and START rises once, so the array feeds RAMP throughout. Each block of
-* tblock selects one far net, and the probe sweeps RAMP up and down through three levels.
+* tblock selects one far net, and the probe sweeps RAMP up and down through six levels.
 vrst rst_src 0 0
 vstart start_src 0 pwl(0 0 10n 0 12n {vdd})
 vselr selr_src 0 pwl(0 0 {tblock} 0 {tblock+2n} {vdd} {2*tblock} {vdd} {2*tblock+2n} 0)
@@ -58,16 +58,25 @@ cstop stop 0 1p
 * The probe sweeps RAMP at the ramp's own rate, up and then down through each level, and
 * carries the array's current as well. The current difference at equal voltage is 2 C dV/dt.
 * It starts at mid-ramp, because with RAMP held near 0 V the operating point fails at ss_cold.
-vprobe ramp 0 pwl(0 {v1} 20n {v1}
+vprobe ramp 0 pwl(0 {v3} 20n {v3}
 + {0*tblock+tfirst+0*tlevel} {v0-swing} {0*tblock+tfirst+0*tlevel+2*swing/sweep} {v0+swing} {0*tblock+tfirst+0*tlevel+4*swing/sweep} {v0-swing}
 + {0*tblock+tfirst+1*tlevel} {v1-swing} {0*tblock+tfirst+1*tlevel+2*swing/sweep} {v1+swing} {0*tblock+tfirst+1*tlevel+4*swing/sweep} {v1-swing}
 + {0*tblock+tfirst+2*tlevel} {v2-swing} {0*tblock+tfirst+2*tlevel+2*swing/sweep} {v2+swing} {0*tblock+tfirst+2*tlevel+4*swing/sweep} {v2-swing}
++ {0*tblock+tfirst+3*tlevel} {v3-swing} {0*tblock+tfirst+3*tlevel+2*swing/sweep} {v3+swing} {0*tblock+tfirst+3*tlevel+4*swing/sweep} {v3-swing}
++ {0*tblock+tfirst+4*tlevel} {v4-swing} {0*tblock+tfirst+4*tlevel+2*swing/sweep} {v4+swing} {0*tblock+tfirst+4*tlevel+4*swing/sweep} {v4-swing}
++ {0*tblock+tfirst+5*tlevel} {v5-swing} {0*tblock+tfirst+5*tlevel+2*swing/sweep} {v5+swing} {0*tblock+tfirst+5*tlevel+4*swing/sweep} {v5-swing}
 + {1*tblock+tfirst+0*tlevel} {v0-swing} {1*tblock+tfirst+0*tlevel+2*swing/sweep} {v0+swing} {1*tblock+tfirst+0*tlevel+4*swing/sweep} {v0-swing}
 + {1*tblock+tfirst+1*tlevel} {v1-swing} {1*tblock+tfirst+1*tlevel+2*swing/sweep} {v1+swing} {1*tblock+tfirst+1*tlevel+4*swing/sweep} {v1-swing}
 + {1*tblock+tfirst+2*tlevel} {v2-swing} {1*tblock+tfirst+2*tlevel+2*swing/sweep} {v2+swing} {1*tblock+tfirst+2*tlevel+4*swing/sweep} {v2-swing}
++ {1*tblock+tfirst+3*tlevel} {v3-swing} {1*tblock+tfirst+3*tlevel+2*swing/sweep} {v3+swing} {1*tblock+tfirst+3*tlevel+4*swing/sweep} {v3-swing}
++ {1*tblock+tfirst+4*tlevel} {v4-swing} {1*tblock+tfirst+4*tlevel+2*swing/sweep} {v4+swing} {1*tblock+tfirst+4*tlevel+4*swing/sweep} {v4-swing}
++ {1*tblock+tfirst+5*tlevel} {v5-swing} {1*tblock+tfirst+5*tlevel+2*swing/sweep} {v5+swing} {1*tblock+tfirst+5*tlevel+4*swing/sweep} {v5-swing}
 + {2*tblock+tfirst+0*tlevel} {v0-swing} {2*tblock+tfirst+0*tlevel+2*swing/sweep} {v0+swing} {2*tblock+tfirst+0*tlevel+4*swing/sweep} {v0-swing}
 + {2*tblock+tfirst+1*tlevel} {v1-swing} {2*tblock+tfirst+1*tlevel+2*swing/sweep} {v1+swing} {2*tblock+tfirst+1*tlevel+4*swing/sweep} {v1-swing}
-+ {2*tblock+tfirst+2*tlevel} {v2-swing} {2*tblock+tfirst+2*tlevel+2*swing/sweep} {v2+swing} {2*tblock+tfirst+2*tlevel+4*swing/sweep} {v2-swing})
++ {2*tblock+tfirst+2*tlevel} {v2-swing} {2*tblock+tfirst+2*tlevel+2*swing/sweep} {v2+swing} {2*tblock+tfirst+2*tlevel+4*swing/sweep} {v2-swing}
++ {2*tblock+tfirst+3*tlevel} {v3-swing} {2*tblock+tfirst+3*tlevel+2*swing/sweep} {v3+swing} {2*tblock+tfirst+3*tlevel+4*swing/sweep} {v3-swing}
++ {2*tblock+tfirst+4*tlevel} {v4-swing} {2*tblock+tfirst+4*tlevel+2*swing/sweep} {v4+swing} {2*tblock+tfirst+4*tlevel+4*swing/sweep} {v4-swing}
++ {2*tblock+tfirst+5*tlevel} {v5-swing} {2*tblock+tfirst+5*tlevel+2*swing/sweep} {v5+swing} {2*tblock+tfirst+5*tlevel+4*swing/sweep} {v5-swing})
 
 .control
 save i(vprobe) v(stop)
@@ -76,7 +85,7 @@ meas tran stop_high max v(stop)
 print stop_high
 let rise = 2*swing_cs/sweep_cs
 foreach phase 0 1 2
-  foreach level 0 1 2
+  foreach level 0 1 2 3 4 5
     let base = $phase*tblock_cs + tfirst_cs + $level*tlevel_cs
     let up_from = base + 0.25*rise
     let up_to = base + 0.75*rise
