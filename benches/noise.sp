@@ -31,6 +31,20 @@ xcmp vdd 0 inp vref vbpcmp stop stopi comparator
 cstop stop 0 1p
 xwstopi stopi 0 cparasitic c=10f
 
+* RAMP COPY FOR THE DECISION NODE'S SLOPE
+* A second comparator on its own bias cell and VREF source is ramped at each phase's slope,
+* so it adds nothing at the nodes that the noise analyses read.
+.param tslope=0.6e6
+vtramp tinp_src 0 pwl(0 0 10n 0 {10n + 0.4/tslope} 0.4)
+rtinp tinp_src tinp 1k
+vtref tref_src 0 0.3
+rtref tref_src tref 1k
+rtext tref_ext 0 {rext}
+xtbias vdd 0 tref_ext tvbp tvbpc tvbpcmp bias
+xtcmp vdd 0 tinp tref tvbpcmp tstop tstopi comparator
+ctstop tstop 0 1p
+xwtstopi tstopi 0 cparasitic c=10f
+
 * NOISE ANALYSIS INPUT (ngspice wants an AC value on it)
 vnoise nin 0 dc 0 ac 1
 rnoise nin 0 1k
@@ -65,20 +79,24 @@ set vhigh = "$&vdd_cs"
 op
 let idac = i(vout)
 print idac
+set idac_v = "$&idac"
 
 * RAMP NODE CAPACITANCE IN PHASES 0 (DUMTOP), 1 (REFTOP) AND 2 (CX)
 ac lin 1 1meg 1meg
 let cphase0 = mag(i(vramp2))/(2*pi*1e6)
 print cphase0
+set cphase0_v = "$&cphase0"
 alter vselr2 dc = $vhigh
 ac lin 1 1meg 1meg
 let cphase1 = mag(i(vramp2))/(2*pi*1e6)
 print cphase1
+set cphase1_v = "$&cphase1"
 alter vselr2 dc = 0
 alter vselx2 dc = $vhigh
 ac lin 1 1meg 1meg
 let cphase2 = mag(i(vramp2))/(2*pi*1e6)
 print cphase2
+set cphase2_v = "$&cphase2"
 alter vramp2 ac = 0
 
 * GM OF THE ARRAY FROM VBP
@@ -119,5 +137,31 @@ noise v(xcmp.out1, xcmp.out1b) vinp dec 50 10k 10g
 setplot previous
 wrdata first_inoise.txt inoise_spectrum
 wrdata first_onoise.txt onoise_spectrum
+
+* DECISION NODE'S SLOPE AT ITS CROSSING, AT EACH PHASE'S RAMP
+* out2 decides before it has reached the slope that its gain gives a ramp, so the decision
+* stage's own noise is turned into time with the slope that out2 has when it crosses.
+foreach k 0 1 2
+  if $k = 0
+    let tslope_now = $idac_v/$cphase0_v
+  end
+  if $k = 1
+    let tslope_now = $idac_v/$cphase1_v
+  end
+  if $k = 2
+    let tslope_now = $idac_v/$cphase2_v
+  end
+  let tend_now = 10n + 0.3/tslope_now + 150n
+  set tslope_set = "$&tslope_now"
+  set tend_set = "$&tend_now"
+  alterparam tslope = $tslope_set
+  reset
+  tran 0.1n $tend_set
+  meas tran tcross when v(xtcmp.out2)=$vmid rise=1
+  let out2_rate = deriv(v(xtcmp.out2))
+  meas tran out2_slope find out2_rate at=tcross
+  let out2_slope_v_us = out2_slope*1e-6
+  echo "out2_slope{$k}_v_us = $&out2_slope_v_us"
+end
 .endc
 .end

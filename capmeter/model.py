@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capmeter.noise_post import BOLTZMANN, comparator_parts, ramp_window_integral
+from capmeter.noise_post import BOLTZMANN, comparator_parts, comparator_variance, decision_lag, ramp_window_integral
 from capmeter.recover import Edges, recover
 
 PHASES = (0, 1, 2)
@@ -26,7 +26,8 @@ class Parameters:
     v_th: float                     # V, comparator's own trip point
     slopes: tuple                   # V/s, characterised ramp slopes, rising
     delays: tuple                   # s, own trip crossing to STOP at mid-rail, at each slope
-    decision_times: tuple           # s, own trip crossing to stage 2 at mid-rail, at each slope
+    decision_times: tuple           # s, first stage's crossing to out2 at mid-rail, at each slope
+    decision_slopes: tuple          # V/s, out2's slope as it crosses mid-rail, at each slope
     code: int                       # DAC code of the ramps
     current: float                  # A, DAC current into 0 V at this code
     conductance: float              # S, DAC output conductance over the ramp at this code
@@ -76,12 +77,12 @@ class Parameters:
             if min(getattr(self, name)) <= 0:
                 raise ModelError(f"parameter '{name}' must be positive in every phase")
         count = len(self.slopes)
-        if count < 2 or len(self.delays) != count or len(self.decision_times) != count:
-            raise ModelError("slopes, delays and decision_times need the same length, at least 2")
+        if count < 2 or any(len(values) != count for values in (self.delays, self.decision_times, self.decision_slopes)):
+            raise ModelError("slopes, delays, decision_times and decision_slopes need the same length, at least 2")
         if any(later <= earlier for earlier, later in zip(self.slopes, self.slopes[1:])):
             raise ModelError("slopes must rise")
-        if min(self.slopes) <= 0 or min(self.decision_times) <= 0:
-            raise ModelError("slopes and decision times must be positive")
+        if min(self.slopes) <= 0 or min(self.decision_times) <= 0 or min(self.decision_slopes) <= 0:
+            raise ModelError("slopes, decision times and decision slopes must be positive")
         spectra = (self.charge_psd, self.vbp_psd, self.comparator_psd, self.comparator_transfer,
                    self.first_stage_psd, self.first_stage_transfer)
         if min(len(spectrum) for spectrum in spectra) < 10 or any(len(spectrum) != len(self.freq) for spectrum in spectra):
@@ -256,17 +257,25 @@ def noise_terms(params, phase):
     filter_charge = ramp_window_integral(freq, np.asarray(params.vbp_psd) * params.gm_array**2, period)
     dac_charge = max(charge_total - filter_charge, 0.0)
     comparator = comparator_noise(params)
+    lag = comparator_lag(params, slope(params, phase))
     kelvin = params.temp_c + 273.15
     result = {
         "reset": math.sqrt(BOLTZMANN * kelvin * cap),
         "dac": math.sqrt(dac_charge * scale),
         "filter": math.sqrt(filter_charge) * scale,
-        "comparator": cap * math.sqrt(comparator["total"]),
+        "comparator": cap * math.sqrt(comparator_variance(comparator, lag)),
     }
     result = {name: value / params.v_th for name, value in result.items()}
     result["ramp"] = math.sqrt(sum(value**2 for value in result.values()))
     result["band"] = comparator["band"]
+    result["decision_lag"] = lag
     return result
+
+
+def comparator_lag(params, ramp_slope):
+    """out2's steady slope |H(0)| S over the slope it has as it crosses, between the characterised slopes."""
+    lags = [decision_lag(params.comparator_gain, point, out2) for point, out2 in zip(params.slopes, params.decision_slopes)]
+    return _interpolate(params, lags, ramp_slope)
 
 
 def comparator_noise(params):
@@ -316,6 +325,7 @@ def figures(params):
             f"noise_comparator{phase}_ff": noise["comparator"] * 1e15,
             f"noise_ramp{phase}_ff": noise["ramp"] * 1e15,
             f"noise_band{phase}_mhz": noise["band"] * 1e-6,
+            f"decision_lag{phase}": noise["decision_lag"],
         })
     comparator = comparator_noise(params)
     result.update({

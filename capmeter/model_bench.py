@@ -119,7 +119,7 @@ def simulate(name, deck, folder, params=None, needed=(), extra=()):
 def _comparator(folder, slope):
     tag = f"comparator_{slope * 1e-6:.2f}".replace(".", "p")
     _, found = simulate(tag, DECKS / "comparator.sp", folder, {"slope": f"{slope:.6g}"},
-                        ["v_trip_mv", "delay_ns", "decision_ns"])
+                        ["v_trip_mv", "delay_ns", "decision_ns", "out2_slope_v_us"])
     return found
 
 
@@ -199,6 +199,7 @@ def parameters(blocks, noise_figures, spectra):
         slopes=SLOPES,
         delays=tuple(found["delay_ns"] * 1e-9 for found in comparators),
         decision_times=tuple(found["decision_ns"] * 1e-9 for found in comparators),
+        decision_slopes=tuple(found["out2_slope_v_us"] * 1e6 for found in comparators),
         code=20,
         current=current,
         conductance=conductance,

@@ -14,7 +14,8 @@ THRESHOLD = 0.3
 F_LOW = 10e3
 PHASES = (0, 1, 2)
 TERMS = ("reset", "dac", "filter", "comparator")
-NEEDED = ["idac", "gm_array", "trip_offset_mv"] + [f"cphase{k}" for k in PHASES]
+NEEDED = (["idac", "gm_array", "trip_offset_mv"] + [f"cphase{k}" for k in PHASES]
+          + [f"out2_slope{k}_v_us" for k in PHASES])
 
 
 class SpectrumError(RuntimeError):
@@ -108,6 +109,21 @@ def comparator_parts(freq, total_psd, total_shape, first_psd, first_shape):
     }
 
 
+def decision_lag(gain, ramp_slope, out2_slope):
+    """How much later out2 crosses than its small-signal gain predicts, as a factor on the
+    decision stage's noise: the steady slope |H(0)| S against the slope out2 has at its crossing.
+    """
+    if ramp_slope <= 0 or out2_slope <= 0 or gain <= 0:
+        raise ValueError(f"slopes and gain must be positive, got S = {ramp_slope!r}, "
+                         f"out2 = {out2_slope!r}, |H(0)| = {gain!r}")
+    return gain * ramp_slope / out2_slope
+
+
+def comparator_variance(parts, lag):
+    """The first stage's share as it is, the decision stage's converted with out2's own slope."""
+    return parts["first"] + lag**2 * parts["decision"]
+
+
 # TERMS OF ONE PHASE
 
 def phase_terms(cap, period, charge, vbp, gm_array, comparator_v2, kelvin):
@@ -140,24 +156,28 @@ def estimate(figures, charge, vbp, comparator_in, comparator_out, first_in, firs
     freq, shape, gain = transfer(comparator_in, comparator_out)
     _, first_shape, first_gain = transfer(first_in, first_out)
     parts = comparator_parts(freq, comparator_in[1], shape, first_in[1], first_shape)
-    comparator_v2 = parts["total"]
     result = {}
     phases = {}
+    comparator = {}
     for k in PHASES:
         cap = figures[f"cphase{k}"]
         if cap <= 0:
             raise ValueError(f"phase {k} capacitance {cap!r} is not positive")
         period = cap * THRESHOLD / figures["idac"]
-        phases[k] = phase_terms(cap, period, charge, vbp, figures["gm_array"], comparator_v2, kelvin)
+        lag = decision_lag(math.sqrt(gain), figures["idac"] / cap, figures[f"out2_slope{k}_v_us"] * 1e6)
+        comparator[k] = comparator_variance(parts, lag)
+        phases[k] = phase_terms(cap, period, charge, vbp, figures["gm_array"], comparator[k], kelvin)
         result[f"ramp{k}_ns"] = period * 1e9
+        result[f"decision_lag{k}"] = lag
         result.update({f"{name}{k}_ff": value for name, value in phases[k].items()})
     worst = max(PHASES, key=lambda k: phases[k]["total"])
     result["worst_phase"] = worst
     result.update({f"{name}_ff": phases[worst][name] for name in TERMS})
     result["cap_noise_ff"] = phases[worst]["total"]
     result["comparator_band_mhz"] = parts["band"] / 1e6
-    result["comparator_sv_nv"] = math.sqrt(comparator_v2 / parts["band"]) * 1e9
-    result["comparator_uv"] = math.sqrt(comparator_v2) * 1e6
+    result["comparator_sv_nv"] = math.sqrt(parts["total"] / parts["band"]) * 1e9
+    result["comparator_linear_uv"] = math.sqrt(parts["total"]) * 1e6
+    result["comparator_uv"] = math.sqrt(comparator[worst]) * 1e6
     result["comparator_first_uv"] = math.sqrt(parts["first"]) * 1e6
     result["comparator_decision_uv"] = math.sqrt(parts["decision"]) * 1e6
     result["comparator_gain"] = math.sqrt(gain)

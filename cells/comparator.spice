@@ -4,11 +4,11 @@
 * One pole at tau, set by the diode loads and xcx, so a ramp leaves it delayed by tau
 * whatever its slope. The loads' conductance follows the tail current over the corners.
 xtail tail VBPCMP VDD VDD sg13_lv_pmos w=50u l=1u ng=5        ; 5 x VBPCMP diode, 10 uA at tt
-xinp out1b INP tail tail sg13_lv_pmos w=14u l=1u ng=4         ; gm/ID 17 at 5 uA, well on the sources
-xinn out1 INN tail tail sg13_lv_pmos w=14u l=1u ng=4          ; matches xinp
+xinp out1b INP tail tail sg13_lv_pmos w=34u l=0.5u ng=4       ; gm/ID 25 at 5 uA for A = 2, well on the sources
+xinn out1 INN tail tail sg13_lv_pmos w=34u l=0.5u ng=4        ; matches xinp
 xload out1 out1 VSS VSS sg13_lv_nmos w=2.2u l=2u              ; gm/ID 10, low enough an out1 to keep the pair saturated at ff_hot
 xloadb out1b out1b VSS VSS sg13_lv_nmos w=2.2u l=2u           ; matches xload
-xcx out1 out1b cap_cmim w=22u l=22u                            ; tau 26 ns at tt, 29 ns at ss_cold
+xcx out1 out1b cap_cmim w=17u l=17u                            ; tau 16 ns at tt, 18 ns at ss_cold, within the 78 mV range
 
 * BLEED
 * A fully switched pair starves one load, whose pole then slows the exit from saturation
@@ -18,7 +18,7 @@ xbleedb out1b VBPCMP VDD VDD sg13_lv_pmos w=2.5u l=1u         ; matches xbleed
 
 * DECISION STAGE
 * Copies of the two load currents meet at out2, which integrates their difference.
-* With a first-stage gain near 1.4 the copies' noise is not divided away, so they
+* With a first-stage gain near 2 the copies' noise is not divided away, so they
 * run at 0.6 of the load current. Wider copies alone shorten out2's time constant and
 * widen its noise band, which xc2 narrows again.
 xdown out2 out1b VSS VSS sg13_lv_nmos w=1.32u l=2u            ; 0.6 x xloadb

@@ -218,6 +218,33 @@ Decision stage's noise left out
    trip at tt, ss_cold and ff_hot (``cmpdelay``). The noise bench and the model
    now read the comparator at out2.
 
+Decision stage slower than its gain
+   A seeded check that puts the decision stage's noise back in series with
+   xdown's gate gave a STOP spread of 0.983 fF at tt, 1.29 times the 0.760 fF
+   that the noise at out2 referred to the input predicts (``make noise-check``,
+   64 seeds). The input source alone agreed with the first stage's share (0.411
+   against 0.425 fF); the decision source alone read 1.48 times its share. In a
+   noiseless ramp out2 crosses mid-rail at 17.3 V/us, against 27.0 V/us from
+   its gain times the ramp's slope: it decides before it reaches its steady
+   slope, so its own noise is turned into time by the slower slope. The noise
+   bench and the model now measure out2's slope at its crossing at each phase's
+   ramp and scale the decision stage's share by that ratio (1.56 here), which
+   gives 1.07 fF against the check's 0.98 fF. With that estimate the comparator
+   term at ff_hot would have put the total near 1.58 fF.
+
+Input pair for gain
+   Longer decision copies (L = 4 um) or a larger capacitor on out2 bought little
+   once the slower crossing was counted (1.05 and 0.91 fF against 1.08 fF at
+   tt, the latter with a 3.7 ns delay change at ss_cold). The decision stage's
+   noise is divided by the first stage's gain A, so the pair was shortened to
+   L = 0.5 um, where it runs in weak inversion on 5 uA: 14, 24 and 34 um wide
+   gave A = 1.66, 1.89 and 2.03 at tt, and a range below the trip of 97, 84
+   and 78 mV at ss_cold against 120 mV before. tau is brought down with the
+   range (a 17 x 17 um cap_cmim, 18.1 ns at ss_cold, so 4 S tau is 72 mV). The
+   34 um pair gives 137 uV of comparator noise at tt with the slower crossing
+   counted, against 183 uV, a delay change of 1.74, 2.15 and 1.68 ns and the
+   same current (scratch decks and ``cmpdelay``, schematic).
+
 Decision time row
    The decision time from the first stage's crossing to out2 at mid-rail is
    14.5, 17.8 and 11.6 ns with the capacitor on out2. It no longer sets the

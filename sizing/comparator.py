@@ -15,8 +15,11 @@ TAIL_UNITS = 5
 BLEED_WIDTH = 2.5e-6  # a quarter of the diode
 FAST_SLOPE = 1.0e6  # V/s
 
-PAIR_LENGTH = 1e-6
-PAIR_GMID = 17  # wider buys little gm and adds gate capacitance at RAMP
+# The first stage's gain A = gm_pair / gm_load divides the decision stage's noise, which
+# dominates at A = 1.4 (L = 1 um, gm/ID 17). L = 0.5 um in weak inversion gives A = 2.0 at
+# tt and cuts the comparator's noise by a quarter; its range is narrower, so tau is shorter.
+PAIR_LENGTH = 0.5e-6
+PAIR_GMID = 25.2
 
 # The loads set out1's level. At gm/ID 10.3 the pair keeps its VSD above VDsat with
 # both inputs at 0.3 V at ff_hot (low VSG, high current), where a load at half the width
@@ -25,11 +28,11 @@ LOAD_LENGTH = 2e-6
 LOAD_GMID = 10.3
 
 # The input range of the first stage below the trip, where its gain falls to half,
-# is 120 mV at ss_cold (cmpdelay DC sweep); tau there is 1.12 times tau at tt. The
-# rule dV >= 4 S tau at 1.0 V/us gives tau <= 30 ns at ss_cold, 26.8 ns at tt.
-RANGE_SS_COLD = 0.120
-TAU_RATIO_SS_COLD = 1.12
-TAU_TT = 25e-9
+# is 78 mV at ss_cold (DC sweep of out1 - out1b); tau there is 1.13 times tau at tt. The
+# rule dV >= 4 S tau at 1.0 V/us gives tau <= 19.5 ns at ss_cold, 17.3 ns at tt.
+RANGE_SS_COLD = 0.078
+TAU_RATIO_SS_COLD = 1.13
+TAU_TT = 16e-9
 
 CAP_DENSITY = 1.5e-15  # F/um2, cap_cmim
 CAP_EDGE = 0.04e-15  # F/um
@@ -37,7 +40,7 @@ THRESHOLD = 0.3
 C_PHASE = 1.6e-12
 
 DECISION_RATIO = 0.6  # stage-2 copies of the load current
-# With A near 1.4 the decision stage's noise, referred to the input, is as large as the
+# With A near 1.4 (the L = 1 um pair) the decision stage's noise, referred to the input, is as large as the
 # first stage's: it falls with the copies' gm at a fixed decision-node time constant.
 # At 0.3 of the load current it was 156 uV of 172, at 0.6 with xc2 it is 108 uV of 130
 # (.noise at out2 referred to the input, tt); 1.0 put the current above the trip over
@@ -71,7 +74,7 @@ print(f"tail {tail * 1e6:.0f} uA (W = {TAIL_UNITS * BIAS_WIDTH * 1e6:.0f} um, L 
 # INPUT PAIR
 pair_width, pair = width_for(pmos, PAIR_LENGTH, PAIR_GMID, half, 2)
 gm_pair = PAIR_GMID * half
-print(f"pair: W = {pair_width * 1e6:.0f} um, L = {PAIR_LENGTH * 1e6:.0f} um, gm {gm_pair * 1e6:.0f} uS, "
+print(f"pair: W = {pair_width * 1e6:.0f} um, L = {PAIR_LENGTH * 1e6:.1f} um, gm {gm_pair * 1e6:.0f} uS, "
       f"VSG {pair['vgs']:.3f} V")
 
 # DIODE LOADS AND GAIN

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from capmeter.model import (
+    comparator_noise,
     ModelError,
     Parameters,
     at_code,
@@ -210,3 +211,18 @@ def test_slope_outside_the_characterised_range_is_refused(ideal):
 def test_saved_parameters_read_back(ideal, tmp_path):
     ideal.save(tmp_path / "parameters.json")
     assert Parameters.load(tmp_path / "parameters.json") == ideal
+
+
+def test_decision_lag_scales_the_decision_share(ideal):
+    # out2 crossing at half the slope its gain gives: the decision stage's share doubles
+    late = replace(ideal, decision_slopes=tuple(value / 2 for value in ideal.decision_slopes))
+    parts = comparator_noise(ideal)
+    assert noise_terms(ideal, 1)["decision_lag"] == pytest.approx(1.0)
+    assert noise_terms(late, 1)["decision_lag"] == pytest.approx(2.0)
+    expected = math.sqrt(parts["first"] + 4 * parts["decision"]) / math.sqrt(parts["first"] + parts["decision"])
+    assert noise_terms(late, 1)["comparator"] / noise_terms(ideal, 1)["comparator"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_decision_slopes_must_match_the_slopes(ideal):
+    with pytest.raises(ModelError, match="decision_slopes"):
+        replace(ideal, decision_slopes=ideal.decision_slopes[:-1])

@@ -8,6 +8,7 @@ from capmeter.noise_post import (
     SpectrumError,
     band_integral,
     comparator_parts,
+    decision_lag,
     estimate,
     ramp_window_integral,
     read_spectrum,
@@ -119,9 +120,11 @@ def test_comparator_parts_on_other_grids_fail():
                          np.full(len(FREQ) - 1, 1e-16), single_pole(20e-9)[:-1])
 
 
-def figures(caps=(1.28e-12, 1.5e-12, 1.55e-12)):
+def figures(caps=(1.28e-12, 1.5e-12, 1.55e-12), lag=1.0, gain=3.0):
+    """The deck's figures, with out2 crossing at 1/lag of the slope that its gain gives."""
     result = {"idac": 1e-6, "gm_array": 1e-5, "trip_offset_mv": 0.0}
     result.update({f"cphase{k}": cap for k, cap in enumerate(caps)})
+    result.update({f"out2_slope{k}_v_us": gain * 1e-6 / cap / lag * 1e-6 for k, cap in enumerate(caps)})
     return result
 
 
@@ -272,3 +275,35 @@ def test_run_with_a_garbled_comparator_spectrum_fails(tmp_path, monkeypatch, cap
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise_post.main() == 1
     assert "first_onoise.txt" in capsys.readouterr().err
+
+
+# DECISION NODE'S LAG
+
+def test_decision_lag_is_the_steady_slope_over_the_crossing_slope():
+    assert decision_lag(40.0, 0.5e6, 10e6) == pytest.approx(2.0)
+    assert decision_lag(40.0, 0.5e6, 40e6) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e6, 1e6), (3.0, -1e6, 1e6), (3.0, 1e6, 0.0)])
+def test_decision_lag_refuses_non_positive_values(values):
+    with pytest.raises(ValueError, match="positive"):
+        decision_lag(*values)
+
+
+def test_lag_scales_the_decision_share_alone():
+    spectra = comparator((19e-9) ** 2, first=(10e-9) ** 2)
+    steady = estimate(figures(), white(0.0), white(0.0), *spectra, 27.0)
+    late = estimate(figures(lag=1.5), white(0.0), white(0.0), *spectra, 27.0)
+    assert late["decision_lag1"] == pytest.approx(1.5)
+    first, decision = steady["comparator_first_uv"], steady["comparator_decision_uv"]
+    assert late["comparator_uv"] == pytest.approx(math.hypot(first, 1.5 * decision), rel=1e-6)
+    assert late["comparator1_ff"] / steady["comparator1_ff"] == pytest.approx(
+        math.hypot(first, 1.5 * decision) / math.hypot(first, decision), rel=1e-6)
+    assert late["comparator_linear_uv"] == pytest.approx(steady["comparator_uv"], rel=1e-5)
+
+
+def test_missing_crossing_slope_fails():
+    partial = figures()
+    del partial["out2_slope2_v_us"]
+    with pytest.raises(KeyError):
+        estimate(partial, white(0.0), white(0.0), *comparator(1e-16), 27.0)

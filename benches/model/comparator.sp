@@ -47,6 +47,9 @@ meas tran tdecide when v(xdut.out2)=vdd_cs/2 rise=1
 let slope_v_us = slope_cs*1e-6
 let delay_ns = 1e9*(tstop - tin)
 let decision_ns = 1e9*(tdecide - tcross)
-print slope_v_us delay_ns decision_ns
+let out2_rate = deriv(v(xdut.out2))
+meas tran out2_slope find out2_rate at=tdecide
+let out2_slope_v_us = out2_slope*1e-6
+print slope_v_us delay_ns decision_ns out2_slope_v_us
 .endc
 .end

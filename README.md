@@ -35,7 +35,7 @@ The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage ca
 | dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: two 0.6 x 10 um PMOS sources in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
 | dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break into the drawn bit lines; a stop latch holds every bit dumped from the first STOP until START falls |
 | switches | cells/switches.spice | transmission gates (3.3 um NMOS, 5.7 um PMOS for charge cancellation), far-side resets, local gates, Cref 18.2 x 18.2 um cap_cmim |
-| comparator | cells/comparator.spice | band-limited first stage: PMOS pair 14/1 um on a 10 uA tail, NMOS diode loads, 0.5 uA bleeds and a 22 x 22 um cap_cmim across out1 and out1b (tau 26 ns at tt); decision stage of 0.6 x load-current copies meeting at out2, with a 2.5 x 2.5 um cap_cmim there; four inverters to STOP (1 pF pin) and STOPI |
+| comparator | cells/comparator.spice | band-limited first stage: PMOS pair 34/0.5 um on a 10 uA tail, NMOS diode loads, 0.5 uA bleeds and a 17 x 17 um cap_cmim across out1 and out1b (gain 2, tau 16 ns at tt); decision stage of 0.6 x load-current copies meeting at out2, with a 2.5 x 2.5 um cap_cmim there; four inverters to STOP (1 pF pin) and STOPI |
 | capmeter | cells/capmeter.spice | the top cell with estimated wire loads between the blocks |
 
 ## Ports of capmeter
