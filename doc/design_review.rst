@@ -231,9 +231,11 @@ findings changed the benches and the sign-off configuration.
      - Diode loads set the pole, so tau follows the tail current; dV >= 4 S tau
        at 1.0 V/us and ss_cold. The comparator's noise is read at its decision
        node and referred to the input by that node's gain, so both stages and
-       both bands count. The decision copies run at 0.6 of the load current
-       with a capacitor on out2. The decision time is printed; RAMP's peak is
-       held within 0.35 V.
+       both bands count, and the decision stage's share is scaled by how much
+       slower than its gain predicts out2 crosses (about 1.6). The pair is
+       shortened for a first-stage gain of 2, and the decision copies run at
+       0.6 of the load current with a capacitor on out2. The decision time is
+       printed; RAMP's peak is held within 0.35 V.
      - ``cmpdelay`` (``cmp_delay_change``, ``cmp_tail_margin``,
        ``cmp_kickback``, ``cmp_current``); ``frontend`` (``ramp_peak``);
        ``noise`` (``noise``, term ``comparator_ff``); ``make noise-check``
@@ -255,7 +257,8 @@ findings changed the benches and the sign-off configuration.
      - serious
      - The check uses trrandom type 2 (Gaussian), and a test samples the source
        line in ngspice and holds its rms to its sigma. It also injects the
-       decision stage's noise at the decision stage's input (R28).
+       decision stage's noise at the decision stage's input (R28), and fails
+       where it and the estimate differ by more than 25%.
      - ``make noise-check``; tests/test_noise_check.py
    * - L1
      - A layout slip leaves one unit's steering drain off OUT (a missing Via1

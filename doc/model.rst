@@ -220,9 +220,40 @@ Estimate, phase 1                  0.760 fF rms (first stage 0.425, decision
                                    stage 0.630)
 =================================  ==========================================
 
-The seeded spread is 1.29 times the estimate, so the two do not agree within
-25% and the estimate does not stand at tt. The spread is the larger, and the
-whole 90% interval lies above the estimate.
+The seeded spread was 1.29 times the estimate, so the two did not agree within
+25% and that estimate did not stand at tt. The spread was the larger, and the
+whole 90% interval lay above the estimate. Run one source at a time on seeds
+65 to 128, the input source agreed with the first stage's share (0.411 against
+0.425 fF) and the decision source read 1.48 times its share. In a noiseless
+ramp out2 crosses mid-rail at 17.3 V/us, against |H(0)| S = 27.0 V/us: it
+decides before it has reached its steady slope, so its own noise is turned
+into time by the slower slope.
+
+The estimate now scales the decision stage's share by that lag, |H(0)| S over
+out2's slope at its crossing, which the noise bench measures in a ramp at each
+phase's slope and the model takes from ``comparator.sp`` at each characterised
+slope. The first stage's share is kept as it is, because its noise reaches out2
+through the same slow path as the ramp. With the pair shortened to L = 0.5 um
+(gain 2.0, a 17 x 17 um cap_cmim across out1 and out1b), the check on commit
+fccdc53 (``make noise-check`` at tt, 64 seeds) gave:
+
+=================================  ==========================================
+Figure at tt, phase-1 slope        Value
+=================================  ==========================================
+Slope, C_1                         0.562 V/us
+Input source                       23.0 nV/rtHz (sigma 1.15 mV), first stage's
+                                   band 16.4 MHz
+Source in xdown's gate             42.9 nV/rtHz (sigma 2.14 mV), gain 35.0 to
+                                   out2 (34.3 from the spectra), band 11.5 MHz
+STOP spread, 64 seeds              0.230 ns rms
+Same in capacitance                0.765 fF rms
+90% interval                       0.669 to 0.898 fF
+Estimate, phase 1                  0.812 fF rms (first stage 0.522, decision
+                                   stage 0.622 with its lag)
+=================================  ==========================================
+
+The spread is 0.94 times the estimate, within 25%, so the estimate stands at
+tt and errs on the high side.
 
 Sweep over step and code
 ------------------------
@@ -239,15 +270,16 @@ tt, 0.08 to 0.90 at ss_cold and 0.13 to 1.46 at ff_hot, inside the characterised
 =======  ================  ==================  ================  ================  =======================  =============================
 Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
 =======  ================  ==================  ================  ================  =======================  =============================
-tt       -0.088            31, +100            +0.008            -0.041            1.14 to 1.28             1.75
-ss_cold  +0.075            28, -100            +0.018            -0.025            1.08 to 1.20             1.56
-ff_hot   -0.180            28, +100            -0.050            -0.096            1.19 to 1.37             1.98
+tt       -0.313            31, +100            +0.235            -0.249            1.14 to 1.29             1.73
+ss_cold  -0.137            4, -100             -0.021            -0.019            1.03 to 1.13             1.46
+ff_hot   -0.966            28, +100            +0.166            -0.838            1.19 to 1.43             2.01
 =======  ================  ==================  ================  ================  =======================  =============================
 
-The noise of dC in this table is at step 0, and the noise per ramp is phase 1's
-over every code and step. The modelled error stays under 0.2 fF, well inside the
-4 fF limit. It holds only the terms above: at +50 fF the transistors differ from
-the model by 0.34 fF at tt, which is the size of what the model leaves out.
+The sweep is ``make model-sweep`` on commit fccdc53. The noise of dC in this
+table is at step 0, and the noise per ramp is phase 1's over every code and
+step. The modelled error stays under 1 fF, inside the 4 fF limit and the
+1.5 fF stretch. It is largest at ff_hot, at code 28 and +100 fF. It holds
+only the terms above.
 In the sweep, Q_k of phase 2 is held at its value at +50 fF.
 
 Planted fault
