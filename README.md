@@ -61,7 +61,7 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 586b407, which ended SIGNOFF PASS for both configurations.
+Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4c49dc3, which ended SIGNOFF PASS for both configurations.
 The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
 The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
@@ -70,18 +70,18 @@ The datasheet (doc/datasheet.rst) carries the error budget, the noise with avera
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| dC error, -50 / 0 / +50 fF | within 4 fF | +0.460 / +0.392 / +0.325 | +0.605 / +0.556 / +0.493 | +0.310 / +0.263 / +0.192 | frontend | extracted array |
-| supply current, code 20, one measurement | at most 45 uA | 41.3 | | | frontend | extracted array |
-| capacitance noise per ramp | at most 1.5 fF rms | 1.239 | 1.166 | 1.315 | noise | extracted array, estimate |
+| dC error, -50 / 0 / +50 fF | within 4 fF | +0.447 / +0.381 / +0.299 | +0.608 / +0.539 / +0.468 | +0.321 / +0.242 / +0.148 | frontend | extracted array |
+| supply current of the whole IP, code 20, one measurement | at most 45 uA | 31.0 (analog 21.9, sequencer 9.1) | | | supply | extracted array; routed sequencer, typical Liberty |
+| capacitance noise per ramp, worst phase | at most 1.5 fF rms | 1.241 | 1.081 | 1.393 | noise | extracted array, estimate |
 | bias start-up settling | at most 50 us | 20.9 | 30.5 | 13.6 | startup | extracted array |
 | DAC DNL, worst of 20 samples | within 0.5 LSB | 0.082 | 0.098 | 0.072 | dac | extracted array |
-| DAC INL, worst of 20 samples | within 0.75 LSB | 0.046 | 0.056 | 0.040 | dac | extracted array |
-| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.14 | 1.26 | 1.06 | cmpdelay | schematic |
-| model less transistors, dC at +50 fF | within 1.5 fF | -0.343 | | | model | model; extracted array |
+| DAC INL, worst of 20 samples | within 0.75 LSB | 0.045 | 0.056 | 0.040 | dac | extracted array |
+| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.74 | 2.15 | 1.68 | cmpdelay | schematic |
+| model less transistors, dC at +50 fF | within 1.5 fF | -0.411 | | | model | model; extracted array |
 | sequencer testbench failures | none | 0 | | | seqbench | RTL |
 | sequencer outputs unknown after reset | none | 0 | | | seqreset | RTL |
-| sequencer setup slack, slow / fast | at least 0 ns | 9.31 / 9.71 | | | seqflow | routed |
-| sequencer hold slack, slow / fast | at least 0 ns | 0.426 / 0.149 | | | seqflow | routed |
+| sequencer setup slack, slow / fast | at least 0 ns | 8.89 / 9.54 | | | seqflow | routed |
+| sequencer hold slack, slow / fast | at least 0 ns | 0.409 / 0.145 | | | seqflow | routed |
 | sequencer routing violations | none | 0 | | | seqflow | routed |
 | stretch: dC error | within 1.5 fF | met | met | met | frontend | extracted array |
 | stretch: noise at tt | at most 0.7 fF rms | 1.24 (missed) | | | noise | extracted array, estimate |
@@ -90,31 +90,33 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.568 | +0.754 | +2.149 | frontend |
-| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.245 | frontend |
-| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -0.67, -0.54, -0.63 | | | model |
-| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | -0.004 | -0.005 | -0.033 | farnets |
-| far net CX less Cx, against DUMTOP | within 0.3 fF | -0.004 | -0.006 | -0.038 | farnets |
+| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.580 | +0.770 | +2.086 | frontend |
+| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.191 | frontend |
+| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -0.40, +0.04, -0.04 | | | model |
+| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | +0.003 | -0.004 | -0.045 | farnets |
+| far net CX less Cx, against DUMTOP | within 0.3 fF | +0.004 | -0.001 | -0.052 | farnets |
 | Cref from the circuit's capacitor less a copy's AC value | within 0.05 fF | 0.0000 | -0.0004 | 0.0000 | farnets |
 | far-net mismatch inside switches | at most 0.3 fF | 0.0004 | 0.0009 | 0.0008 | switches |
 | select and reset on-resistance | at most 2 kOhm | 369 | 768 | 281 | switches |
 | drive overlap at START (make before break) | at least 0 ps | 126 | 205 | 86 | switches |
 | drive overlap at STOP (make before break) | at least 0 ps | 50 | 108 | 25 | switches |
 | D lines after STOPI falls back, START high | at most 100 mV | 0.00005 | 0.00003 | 0.0009 | switches |
-| comparator decision time at 0.67 V/us | at most 10 ns | 8.50 | 9.31 | 7.48 | cmpdelay |
-| comparator tail VSD less VDsat | at least 50 mV | 381 | 218 | 553 | cmpdelay |
+| RAMP's peak in a measurement | at most 0.35 V | 0.329 | 0.328 | 0.330 | frontend |
+| comparator tail VSD less VDsat, RAMP at 0, 0.3 and 0.35 V | at least 50 mV | 400 | 234 | 575 | cmpdelay |
+| comparator kickback at VREF through 1 kOhm | at most 1 mV | 0.044 | 0.042 | 0.042 | cmpdelay |
+| comparator current, larger of RAMP below and above VREF | at most 25 uA | 18.2 | 12.4 | 24.4 | cmpdelay |
 | DAC source margin at the steering node | at least 50 mV | 205 | 127 | 285 | dac |
 | DAC cascode margin at the steering node | at least 50 mV | 243 | 198 | 277 | dac |
 | array current at code 20 after start-up | 650 to 1500 nA | 1001 | 769 | 1244 | startup |
 | bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 0 | 0 / 0 | biasstep |
 
-The planted faults were each caught: `comparator_pair_wide` fails cmp_delay_change, `bias_filter_long` fails bias_startup, `select_gates_narrow` fails switch_ron (it moves the model's Ron and lag terms), and `err_on_stuck_stop` fails sequencer_bench; `dac_out_via_missing` fails the array's LVS.
+The planted faults were each caught: `comparator_copies_long` (the decision copies ten times as long) fails cmp_delay_change, `bias_filter_long` fails bias_startup, `select_gates_narrow` fails switch_ron (it moves the model's Ron and lag terms), and `err_on_stuck_stop` fails sequencer_bench; `dac_out_via_missing` fails the array's LVS.
 
 At tt the ramps take t0 = 412.9 ns, t1 = 563.0 ns and t2 = 578.2 ns at +50 fF (frontend, extracted array).
-The noise terms at ff_hot, the worst corner, are 0.31 fF reset kT/C, 0.85 fF DAC current, 0.26 fF bias filter and 0.92 fF comparator, which leaves 0.19 fF against the limit.
+The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.87 fF DAC current, 0.27 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.11 fF against the limit.
+The comparator's noise is read at its decision node and referred to its input, with the decision stage's share scaled by how much slower than its gain predicts out2 crosses; a seeded transient check (`make noise-check` on commit fccdc53, 64 seeds at tt) gave 0.765 fF (90% interval 0.669 to 0.898 fF) against 0.812 fF from that estimate.
 
-Under mismatch the dC error spreads with a sigma of 0.14 fF at tt, 0.16 fF at ss_cold and 1.03 fF at ff_hot (5 samples at each of -50 and +50 fF); the worst sample at ff_hot is +2.15 fF, against the 4 fF limit and a 1 fF target of the plan.
-Adding the sequencer's clock buffer to the deck moved the mismatch draws, so these samples are not those of earlier runs (sigma 0.52 fF and worst +1.13 fF at ff_hot then).
+Under mismatch the worst sample at ff_hot is +2.09 fF (5 draws at each of -50 and +50 fF), against the 4 fF limit and a 1 fF target of the plan.
 We attribute the spread at ff_hot to the off-state leakage of the deselected select gates, which is 3.1 nA for one 3.3 um NMOS with 0.3 V across it at ff and 85 C and differs from path to path under mismatch; a 0.55 nA difference between the paths moves dC by about 1 fF.
 That attribution rests on this estimate and has not been confirmed by a run.
 
@@ -134,9 +136,9 @@ It took 33 min of CPU (user time of the command, part of it beside a CI run), ag
 
 ### Model and sequencer
 
-The model (doc/model.rst) predicts t0, t1 and t2 at tt within 0.54 to 0.67 ns of the transistors and dC within 0.34 fF, from block runs at the corner; the ratio cancels the common 0.6 ns.
-Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 0.2 fF at the three corners (`make model-sweep`).
-The sequencer (doc/sequencer.rst) is 219 cells after the stock flow, with 9.3 ns of setup slack at the slow corner, all of it on STOP's 10 ns bound to its synchroniser.
+The model (doc/model.rst) predicts t0, t1 and t2 at tt within 0.40 ns of the transistors and dC within 0.41 fF, from block runs at the corner.
+Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 1 fF at the three corners (`make model-sweep` on commit fccdc53).
+The sequencer (doc/sequencer.rst) gates its registers with the kit's clock gate and is 209 cells after the stock flow, with 8.9 ns of setup slack at the slow corner, on STOP's 10 ns bound to its synchroniser; over one measurement it draws 9.1 uA (supply bench), against 25.2 uA ungated.
 
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
 
@@ -200,7 +202,7 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
 One co-simulated front-end run (three ramps) takes about 100 s of CPU on one thread at tt and ff_hot and 300 s at ss_cold; with the product's warm-up of 1024 cycles it took 33 min (`make frontend-full`).
-The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 15 min 45 s on 8 cores and 114 min of CPU (commit 6e15f13), and 21 min 29 s and 143 min of CPU with one more front-end run going beside it (commit 586b407); the two runs gave equal figures.
+The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 17 min 20 s on 8 cores and 127 min of CPU (commit 4c49dc3, with the supply bench, which runs the sequencer's flow once more).
 Most of it is the front end's 40 runs (nominal and mismatch), the dac bench's 63 and the model bench (about 4 min of CPU); the sequencer's flow takes about 2 min.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
 
