@@ -68,17 +68,17 @@ def test_annotation():
 # ACTIVITY FILE
 
 def test_activity_window_and_changes():
-    start, end, changes = read_activity(case("activity.vcd"))
+    start, end, changes = read_activity(case("activity.vcd.txt"))
     assert start == pytest.approx(1.0e-6)
     assert end == pytest.approx(1.2e-6)
     assert changes == 7
 
 
 @pytest.mark.parametrize("name, message", [
-    ("activity_quiet.vcd", "no activity"),
-    ("activity_garbled.vcd", "garbled time"),
-    ("activity_truncated.vcd", "enddefinitions"),
-    ("activity_other_scope.vcd", "scope activity_tb/dut"),
+    ("activity_quiet.vcd.txt", "no activity"),
+    ("activity_garbled.vcd.txt", "garbled time"),
+    ("activity_truncated.vcd.txt", "enddefinitions"),
+    ("activity_other_scope.vcd.txt", "scope activity_tb/dut"),
 ])
 def test_broken_activity_fails(name, message):
     with pytest.raises(SupplyError, match=message):
