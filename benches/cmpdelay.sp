@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vdd3 vdd3 0 {vdd}
 vrefsrc vrefs 0 {vref}
 rref vrefs inn 1k
-cref vrefs 0 10p
+cref inn 0 10p
 
 * BIAS CELLS
 * Each copy has its own bias cell and R_ext, as in the front end, so its
@@ -41,10 +41,10 @@ cstopi2 stopi2 0 10f
 * TRIP COPY
 * It finds the DC trip in a sweep, then times the 0.67 V/us ramp through its
 * two stages. It has its own supply for its current and its own VREF source,
-* so the kickback at inn3 is one comparator's.
+* so the kickback at inn3 is one comparator's. Its pin is left undecoupled, so
+* the kickback is read through the bare 1 kOhm, the harder case.
 vref3 vrefs3 0 {vref}
 rref3 vrefs3 inn3 1k
-cref3 vrefs3 0 10p
 vsweep rw 0 dc {vref} pwl(0 0 10n 0 {10n + 0.35/mid} 0.35)
 rsweep rw inp3 1k
 xdut3 vdd3 0 inp3 inn3 vbpcmp3 stop3 stopi3 comparator

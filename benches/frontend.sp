@@ -26,7 +26,7 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
-cvref vref_src 0 10p
+cvref vref 0 10p
 rref ref 0 {rext}
 
 * CLOCK AND TESTER RESET

@@ -22,7 +22,7 @@ vinp inp_src 0 dc 0.3
 rinp inp_src inp 1k
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
-cvref vref_src 0 10p
+cvref vref 0 10p
 xcmp vdd 0 inp vref vbpcmp stop stopi comparator
 cstop stop 0 1p
 xwstopi stopi 0 cparasitic c=10f
