@@ -239,15 +239,21 @@ def test_missing_phase_capacitance_fails():
         estimate(partial, white(1.2e-25), white(0.0), *comparator(1e-16), 27.0)
 
 
+def run_folder(folder):
+    """A noise run's log and the spectra it names, in memory; the caller writes the spectra."""
+    log = "\n".join(f"{name} = {value}" for name, value in figures().items())
+    (folder / "run.log").write_text(log + "\n")
+    spectra = dict(zip(("comparator_inoise.txt", "comparator_onoise.txt", "first_inoise.txt", "first_onoise.txt"),
+                       comparator(1e-16)))
+    spectra.update({"charge_noise.txt": white(1e-25), "vbp_noise.txt": white(1e-16)})
+    return spectra
+
+
 @pytest.mark.parametrize("left_out", ["comparator_onoise.txt", "first_inoise.txt", "first_onoise.txt"])
 def test_run_without_a_comparator_spectrum_fails(tmp_path, monkeypatch, capsys, left_out):
     from capmeter import noise_post
 
-    log = "\n".join(f"{name} = {value}" for name, value in figures().items())
-    (tmp_path / "run.log").write_text(log + "\n")
-    spectra = dict(zip(("comparator_inoise.txt", "comparator_onoise.txt", "first_inoise.txt", "first_onoise.txt"),
-                       comparator(1e-16)))
-    spectra.update({"charge_noise.txt": white(1e-25), "vbp_noise.txt": white(1e-16)})
+    spectra = run_folder(tmp_path)
     for name, (freq, psd) in spectra.items():
         if name != left_out:
             np.savetxt(tmp_path / name, np.column_stack([freq, psd]))
@@ -263,11 +269,7 @@ def test_run_without_a_comparator_spectrum_fails(tmp_path, monkeypatch, capsys, 
 def test_run_with_a_garbled_comparator_spectrum_fails(tmp_path, monkeypatch, capsys):
     from capmeter import noise_post
 
-    log = "\n".join(f"{name} = {value}" for name, value in figures().items())
-    (tmp_path / "run.log").write_text(log + "\n")
-    spectra = dict(zip(("comparator_inoise.txt", "comparator_onoise.txt", "first_inoise.txt", "first_onoise.txt"),
-                       comparator(1e-16)))
-    spectra.update({"charge_noise.txt": white(1e-25), "vbp_noise.txt": white(1e-16)})
+    spectra = run_folder(tmp_path)
     for name, (freq, psd) in spectra.items():
         np.savetxt(tmp_path / name, np.column_stack([freq, psd]))
     (tmp_path / "first_onoise.txt").write_text("1e4 1e-16\n2e4 nan\n" * 10)
