@@ -83,6 +83,30 @@ model-sweep: layout
 noise-check: layout
 	$(SIGNOFF) sim benches/outside_ci.toml noisecheck --corner tt --at cx_step=50f --samples 0 --out build/model/noise_check
 
+# MISMATCH, outside CI: fixed-seed draws of the whole front end at +50 fF at tt and at ff, 85 C
+# and 1.08 V, then their statistics into doc/mismatch.rst and build/mismatch/summary.json.
+# Every point runs even when one before it failed, and the statistics step fails on any
+# missing draw. signoff reads no stdin here, because the loop's input is the command list.
+.PHONY: mismatch
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 3
+MISMATCH_OUT := build/mismatch
+
+mismatch: layout
+	rm -rf $(MISMATCH_OUT)
+	mkdir -p $(MISMATCH_OUT)
+	$(PYTHON) -m capmeter.mismatch commands --samples $(MISMATCH_SAMPLES) --jobs $(MISMATCH_JOBS) --out $(MISMATCH_OUT) | \
+	while read -r point words; do \
+	  echo "$(SIGNOFF) $$words" > $(MISMATCH_OUT)/$$point.cmd; \
+	  git rev-parse --short HEAD > $(MISMATCH_OUT)/$$point.tree; \
+	  git status --porcelain -- cells benches capmeter layout rtl signoff >> $(MISMATCH_OUT)/$$point.tree; \
+	  code=0; \
+	  /usr/bin/time -f '%e %U %S' -o $(MISMATCH_OUT)/$$point.time $(SIGNOFF) $$words < /dev/null > $(MISMATCH_OUT)/$$point.log 2>&1 || code=$$?; \
+	  echo $$code > $(MISMATCH_OUT)/$$point.rc; \
+	  echo "$$point: signoff exit $$code, $$(cat $(MISMATCH_OUT)/$$point.time) s wall, user, system"; \
+	done
+	$(PYTHON) -m capmeter.mismatch report --samples $(MISMATCH_SAMPLES) --out $(MISMATCH_OUT)
+
 # DATASHEET from the last signoff run of the front end and the model's sweep; name both runs,
 # for example RUN_LABEL="clean-clone CI run of commit abc1234"
 .PHONY: datasheet

@@ -1,0 +1,4 @@
+* run at ff, fixed-seed mismatch sample
+.lib nokit/models/cornerMOS.lib mos_ff_mismatch
+.option seed=3 reltol=1e-4 method=gear
+.param cx_step=50f
