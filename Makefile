@@ -107,9 +107,10 @@ mismatch: layout
 	done
 	$(PYTHON) -m capmeter.mismatch report --samples $(MISMATCH_SAMPLES) --out $(MISMATCH_OUT)
 
-# DATASHEET from the last signoff run of the front end and the model's sweep; name both runs,
-# for example RUN_LABEL="clean-clone CI run of commit abc1234"
+# DATASHEET from the last signoff run of the front end, the model's sweep and the mismatch draws;
+# name the three runs, for example RUN_LABEL="clean-clone CI run of commit abc1234"
 .PHONY: datasheet
 datasheet:
-	@[ -n "$(RUN_LABEL)" ] && [ -n "$(SWEEP_LABEL)" ] || { echo "make datasheet needs RUN_LABEL and SWEEP_LABEL" >&2; exit 1; }
-	$(PYTHON) doc/datasheet.py --run build/signoff/capmeter --label "$(RUN_LABEL)" --sweep-label "$(SWEEP_LABEL)"
+	@[ -n "$(RUN_LABEL)" ] && [ -n "$(SWEEP_LABEL)" ] && [ -n "$(MISMATCH_LABEL)" ] || { echo "make datasheet needs RUN_LABEL, SWEEP_LABEL and MISMATCH_LABEL" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --run build/signoff/capmeter --label "$(RUN_LABEL)" --sweep-label "$(SWEEP_LABEL)" \
+	  --mismatch $(MISMATCH_OUT)/summary.json --mismatch-label "$(MISMATCH_LABEL)"

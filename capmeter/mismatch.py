@@ -211,7 +211,7 @@ def worst(values):
 
 
 def summarise(seeds):
-    """Mean, standard deviation over draws and worst of {seed: value}; one value a draw."""
+    """Mean, standard deviation and worst draw of {seed: value}, which holds one value a draw."""
     if len(seeds) < 2:
         raise MismatchError(f"{len(seeds)} draw gives no standard deviation")
     values = list(seeds.values())
@@ -373,6 +373,7 @@ def page(results, samples, limits, ci_limit):
         "We hold the draws to these targets, which leave room below the specification's limit:",
         "",
     ]
+    rows = [row for point in POINTS for row in (point.row, point.row + "_sigma")]
     for point in POINTS:
         sigma, draw = limits[point.name]
         lines.append(f"- {point.title}: standard deviation at most {sigma:g} fF, and every draw within {draw:g} fF.")
@@ -380,9 +381,9 @@ def page(results, samples, limits, ci_limit):
         f"- Every draw of the CI rows {' and '.join(CI_ROWS)} within {ci_limit:g} fF, the specification's",
         "  limit on the dC error.",
         "",
-        f"The first two are rows of {CONFIG} that signoff judges in these runs (mismatch_tt, mismatch_tt_sigma,",
-        "mismatch_ff_low_supply and mismatch_ff_low_supply_sigma), and the verdicts below are its own. The CI rows",
-        "run 5 draws at tt, ss_cold and ff_hot and are judged in CI, not here.",
+        f"The first two are rows of {CONFIG} that signoff judges in these runs ({', '.join(rows)}),",
+        "and the verdicts below are its own. The CI rows run 5 draws at tt, ss_cold and ff_hot and are judged",
+        "in CI, not here.",
         "",
         "Results",
         "-------",

@@ -1,7 +1,7 @@
-"""Writes doc/datasheet.rst and its plots from a signoff run folder and the model's corner runs."""
+"""Writes doc/datasheet.rst and its plots from a signoff run folder, the model's corner runs and the mismatch draws."""
 
 import argparse
-import statistics
+import json
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -17,6 +17,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).
 
 import figures
 from figures import CORNERS, COLOURS, RunFolderError, figures_of, read_values
+from capmeter.mismatch import Draw, MismatchError, by_point, parse_where, summarise
 from capmeter.model import PHASES, ModelError, Parameters, at_step, dc_noise, noise_terms, predict, terms, times
 from capmeter.model_sweep import bench_cx, parameters_of, simple_table as table
 from capmeter.recover import Edges, recover
@@ -28,6 +29,11 @@ AVERAGES = (1, 4, 16, 64)
 NOISE_CHECK = ("make noise-check on commit fccdc53, 64 seeds: 0.765 fF rms, 90% interval 0.669 to 0.898 fF, "
                "against 0.812 fF from the estimate for phase 1")
 SUPPLY_PARTS = ("analog_ua", "logic_ua", "logic_clock_ua", "logic_sequential_ua", "logic_combinational_ua", "idd_ua")
+MISMATCH_STEPS = ("-50f", "50f")
+LOW_SUPPLY = ("vdd=1.08", "cx_step=50f")
+# Corners whose mismatch spread comes from the draws of make mismatch, and the point that gives it
+DRAW_POINTS = {"tt": "tt", "ff_hot": "ff_hot_1v08"}
+DRAW_KEYS = ("title", "conditions", "array", "draws", "mean_ff", "sigma_ff", "worst_ff", "worst_seed", "values_ff")
 
 
 # MODEL ERROR BUDGET
@@ -165,10 +171,79 @@ def plot_model_check(model, label, target):
     plt.close(figure)
 
 
+# MISMATCH DRAWS
+
+def ci_draws(values, row, corner, points):
+    """Statistics of a CI row's draws at each named point, one value a draw; seeds repeat at every step."""
+    draws = []
+    for name, where_corner, where, value in values:
+        if name != row or where_corner != corner:
+            continue
+        try:
+            place = parse_where(where)
+        except MismatchError as error:
+            raise RunFolderError(f"{row}: {error}") from None
+        if place.sample is None:
+            raise RunFolderError(f"{row} at {where} is no mismatch sample")
+        draws.append(Draw(place, place.sample, value))
+    try:
+        grouped = by_point(draws)
+        found = {}
+        for point in points:
+            key = (corner, frozenset(point))
+            if key not in grouped:
+                raise RunFolderError(f"no {row} draws at {corner} {' '.join(point)}")
+            found[point] = summarise(grouped[key])
+    except MismatchError as error:
+        raise RunFolderError(f"{row} at {corner}: {error}") from None
+    counts = {stats["draws"] for stats in found.values()}
+    if len(counts) != 1:
+        raise RunFolderError(f"{row} at {corner} has {sorted(counts)} draws at its points")
+    return found
+
+
+def read_draws(path):
+    """The summary of make mismatch: each point's draws and their statistics."""
+    path = Path(path)
+    if not path.exists():
+        raise RunFolderError(f"{path} is missing; make mismatch writes it")
+    try:
+        summary = json.loads(path.read_text())
+        points = summary["points"]
+    except (ValueError, KeyError, TypeError):
+        raise RunFolderError(f"{path} is no mismatch summary") from None
+    for name in DRAW_POINTS.values():
+        point = points.get(name) if isinstance(points, dict) else None
+        missing = [key for key in DRAW_KEYS if point is None or key not in point]
+        if missing:
+            raise RunFolderError(f"{path}: point {name} lacks {', '.join(missing)}")
+        if point["draws"] != len(point["values_ff"]) or point["draws"] < 2:
+            raise RunFolderError(f"{path}: point {name} holds {len(point['values_ff'])} values for {point['draws']} draws")
+    return points
+
+
+def sigma_of(entry, corner, draws):
+    """Mismatch sigma for the accuracy: the draws of make mismatch where they exist, else the CI's larger step."""
+    if corner in DRAW_POINTS:
+        return draws[DRAW_POINTS[corner]]["sigma_ff"]
+    return max(stats["sigma_ff"] for stats in entry["mismatch"].values())
+
+
 # TABLES
 
 def worst(values):
     return max(values, key=abs)
+
+
+def mismatch_worst(entry):
+    return worst([stats["worst_ff"] for stats in entry["mismatch"].values()])
+
+
+def ci_count(corners):
+    counts = {stats["draws"] for entry in corners.values() for stats in entry["mismatch"].values()}
+    if len(counts) != 1:
+        raise RunFolderError(f"the corners have {sorted(counts)} mismatch draws")
+    return counts.pop()
 
 
 def gather(run, runs):
@@ -178,7 +253,7 @@ def gather(run, runs):
     for corner in CORNERS:
         params = parameters_of(runs, corner)
         front = {step: frontend_figures(run, corner, step) for step in ("-50f", "0", "50f")}
-        mismatch = row_values(values, "dc_error_mismatch", corner)
+        mismatch = ci_draws(values, "dc_error_mismatch", corner, [(f"cx_step={step}",) for step in MISMATCH_STEPS])
         cref = front["0"]["cref_ff"] * 1e-15
         data["corner"][corner] = {
             "params": params,
@@ -186,7 +261,6 @@ def gather(run, runs):
             "frontend": front,
             "dc_error": row_values(values, "dc_error", corner),
             "mismatch": mismatch,
-            "mismatch_sigma": statistics.stdev(mismatch),
             "noise": row_values(values, "noise", corner)[0],
             "noise_terms": figures.noise_terms(run, corner),
             "noise_dc": [dc_noise(at_step(params, 0.0), count) for count in AVERAGES],
@@ -198,6 +272,7 @@ def gather(run, runs):
             "startup": row_values(values, "bias_startup", corner)[0],
             "sweep_worst": None,
         }
+    data["low_supply"] = ci_draws(values, "dc_error_mismatch_low_supply", "ff_hot", [LOW_SUPPLY])[LOW_SUPPLY]
     data["supply"] = row_values(values, "supply_current", "tt")[0]
     data["supply_parts"] = supply_figures(run)
     data["agreement"] = row_values(values, "model_agreement", "tt")[0]
@@ -205,12 +280,12 @@ def gather(run, runs):
     return data
 
 
-def accuracy(entry, agreement, sweep_rows, corner):
+def accuracy(entry, agreement, sweep_rows, corner, sigma):
     """Worst |dC error| over +-100 fF: systematic, 3 sigma of mismatch, and Cref's gain without calibration."""
     modelled = max(abs(float(row["dc_error_ff"])) for row in sweep_rows
                    if row["corner"] == corner and int(row["code"]) == 20)
     systematic = max(max(abs(value) for value in entry["dc_error"]), modelled + abs(agreement))
-    spread = 3 * entry["mismatch_sigma"]
+    spread = 3 * sigma
     gain = abs(entry["gain"]) * 100
     return systematic, spread, gain
 
@@ -221,9 +296,9 @@ PINS = (
     ("VDD, VSS", "supply", "1.08 to 1.32 V, one supply for the analog blocks and the drivers"),
     ("REF", "analog", "external resistor to VSS, 338 kOhm for I_REF = 2 uA at tt"),
     ("VREF", "analog in", "comparator threshold, 0.3 V"),
-    ("RAMP", "analog", "ramp node, Cp (pad, wiring, MEMS routing) is placed here"),
-    ("CX", "analog", "MEMS electrode, whose other plate is at VSS"),
-    ("REFTOP, DUMTOP", "analog", "far ends of the Cref and dummy select paths, loaded with routing matched to CX's"),
+    ("RAMP", "analog", "ramp node, where Cp (pad and wiring) is placed, never the MEMS routing or its matched copies"),
+    ("CX", "analog", "MEMS electrode, whose other plate is at VSS, loaded by the routing to the MEMS"),
+    ("REFTOP, DUMTOP", "analog", "far ends of the Cref and dummy select paths, each loaded with routing matched to the MEMS routing"),
     ("CODE[4:0]", "digital in", "DAC code, static during a measurement, 20 gives 1.0 uA"),
     ("RST", "digital in", "high holds RAMP at VSS"),
     ("SELR, SELX", "digital in", "select Cref or CX, never both, changed only while RST is high"),
@@ -260,12 +335,13 @@ def fmt(value, digits=2, sign=False):
     return f"{value:+.{digits}f}" if sign else f"{value:.{digits}f}"
 
 
-def document(data, label, sweep_label, sweep_rows):
+def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     corners = data["corner"]
+    count = ci_count(corners)
     lines = []
     add = lines.append
 
-    add(f".. Generated by doc/datasheet.py from the {label} and {sweep_label}; edit the script, not this file.")
+    add(f".. Generated by doc/datasheet.py from the {label}, {sweep_label} and {draws_label}; edit the script, not this file.")
     add("")
     add("SuccessiveRampCapMeter datasheet")
     add("================================")
@@ -281,8 +357,9 @@ def document(data, label, sweep_label, sweep_rows):
     add(f"Every transistor figure below comes from the {label} (the DAC array extracted from its layout, the")
     add(f"other blocks schematics with estimated wire loads, the phases run by the sequencer through co-simulation).")
     add(f"The model's figures at the three corners come from {sweep_label}, and its comparison with the")
-    add("transistors at tt from the model bench of the same CI run. Noise figures are estimates from .noise,")
-    add("because ngspice has no periodic noise analysis.")
+    add("transistors at tt from the model bench of the same CI run. The mismatch spread behind the accuracy")
+    add(f"comes from {draws_label}. Noise figures are estimates from .noise, because ngspice has no periodic")
+    add("noise analysis.")
     add("")
 
     add("Main figures")
@@ -293,8 +370,11 @@ def document(data, label, sweep_label, sweep_rows):
                  *(fmt(corners[c]["noise"], 3) for c in CORNERS), "noise, estimate"))
     rows.append(("dC error at -50, 0, +50 fF, worst (fF)", "within 4",
                  *(fmt(worst(corners[c]["dc_error"]), 3, True) for c in CORNERS), "frontend"))
-    rows.append(("dC error under mismatch, worst of 10 (fF)", "within 4",
-                 *(fmt(worst(corners[c]["mismatch"]), 3, True) for c in CORNERS), "frontend, 5 samples"))
+    rows.append((f"dC error under mismatch, worst of {count} draws at -50 and +50 fF (fF)", "within 4",
+                 *(fmt(mismatch_worst(corners[c]), 3, True) for c in CORNERS), "frontend, CI"))
+    tt_draws, ff_draws = (draws[DRAW_POINTS[corner]] for corner in ("tt", "ff_hot"))
+    rows.append((f"dC error sigma over {tt_draws['draws']} draws at +50 fF, ff_hot at 1.08 V (fF)", "",
+                 fmt(tt_draws["sigma_ff"], 3), "", fmt(ff_draws["sigma_ff"], 3), "frontend, draws"))
     rows.append(("DNL, worst of 20 samples (LSB)", "within 0.5", *(fmt(corners[c]["dnl"], 3) for c in CORNERS), "dac"))
     rows.append(("INL, worst of 20 samples (LSB)", "within 0.75", *(fmt(corners[c]["inl"], 3) for c in CORNERS), "dac"))
     rows.append(("Comparator delay change, 0.6 to 1.0 V/us (ns)", "at most 3",
@@ -316,6 +396,10 @@ def document(data, label, sweep_label, sweep_rows):
     add("----")
     add("")
     add(table(("Pin", "Kind", "Function"), PINS))
+    add("")
+    add("The routing to the MEMS lies beyond the select switch, so it loads CX in phase 2 only and would read")
+    add("as dC. Routing matched to it is placed on REFTOP and DUMTOP, so that every phase carries the same far")
+    add("load, and never on RAMP.")
     add("")
     add("The sequencer's own ports are CLK, RST_N, GO and STOP in, and RST, SELR, SELX, START, READY, DONE and")
     add("ERR out (see the sequencer note).")
@@ -420,11 +504,33 @@ def document(data, label, sweep_label, sweep_rows):
     add("")
     add(".. image:: figures/dc_error.png")
     add("")
-    add("Under mismatch the three select paths no longer cancel. The front end ran 5 fixed-seed samples at")
-    add("-50 and +50 fF at every corner:")
+    add("Under mismatch the three select paths no longer cancel in the ratio, and at 85 C the difference")
+    add(f"between their off-leakage currents moves dC. CI runs {count} fixed-seed draws at -50 and +50 fF at every")
+    add(f"corner. The seeds repeat at every step, so these are {count} draws at each of the two steps, and each")
+    add(f"standard deviation below is taken over the {count} draws at one step. The low-supply row adds")
+    add(f"{data['low_supply']['draws']} draws at ff, 85 C and 1.08 V, +50 fF.")
     add("")
-    rows = [(c, fmt(corners[c]["mismatch_sigma"], 3), fmt(worst(corners[c]["mismatch"]), 3, True)) for c in CORNERS]
-    add(table(("Corner", "Sigma of 10 runs (fF)", "Worst (fF)"), rows))
+    rows = []
+    for corner in CORNERS:
+        stats = corners[corner]["mismatch"]
+        rows.append((corner, " / ".join(fmt(stats[(f"cx_step={step}",)]["sigma_ff"], 3) for step in MISMATCH_STEPS),
+                     fmt(mismatch_worst(corners[corner]), 3, True)))
+    low = data["low_supply"]
+    rows.append(("ff_hot at 1.08 V", f"+50 fF: {fmt(low['sigma_ff'], 3)}", fmt(low["worst_ff"], 3, True)))
+    add(table(("Corner", f"Sigma of {count} draws, -50 / +50 fF (fF)", "Worst (fF)"), rows))
+    add("")
+    add(f"So few draws give only a rough spread, and the accuracy below takes its spread from {draws_label},")
+    add("which runs more draws of the whole front end at +50 fF at tt and at ff, 85 C and 1.08 V, where the")
+    add("select network leaks most and the ramp current is lowest (see the front-end mismatch note):")
+    add("")
+    rows = []
+    for corner in ("tt", "ff_hot"):
+        point = draws[DRAW_POINTS[corner]]
+        rows.append((point["title"], point["draws"], fmt(point["mean_ff"], 3, True), fmt(point["sigma_ff"], 3),
+                     f"{fmt(point['worst_ff'], 3, True)} (seed {point['worst_seed']})", point["array"]))
+    add(table(("Point", "Draws", "Mean (fF)", "Sigma (fF)", "Worst (fF)", "DAC array"), rows))
+    add("")
+    add(".. image:: figures/mismatch.png")
     add("")
     add("Cref's process tolerance is a gain term: every dC is scaled by the real Cref over the value the")
     add("tester assumes. The table reads Cref from the circuit's own capacitor at each corner (cap_cmim at")
@@ -434,9 +540,13 @@ def document(data, label, sweep_label, sweep_rows):
     rows = []
     for corner in CORNERS:
         entry = corners[corner]
-        systematic, spread, gain = accuracy(entry, data["agreement"], sweep_rows, corner)
+        systematic, spread, gain = accuracy(entry, data["agreement"], sweep_rows, corner, sigma_of(entry, corner, draws))
+        source = f"{count} draws, CI"
+        if corner in DRAW_POINTS:
+            point = draws[DRAW_POINTS[corner]]
+            source = f"{point['draws']} draws" + (" at 1.08 V" if "vdd=1.08" in point["conditions"] else "")
         rows.append((corner, fmt(entry["cref"] * 1e15, 1), fmt(entry["gain"] * 100, 1, True), fmt(systematic, 2),
-                     fmt(spread, 2), fmt(systematic + spread + gain, 2), fmt(systematic + spread, 2)))
+                     f"{fmt(spread, 2)} ({source})", fmt(systematic + spread + gain, 2), fmt(systematic + spread, 2)))
     add(table(("Corner", "Cref (fF)", "Gain (%)", "Systematic (fF)", "3 sigma mismatch (fF)",
                "Without calibration (fF)", "With calibration (fF)"), rows))
     add("")
@@ -445,6 +555,9 @@ def document(data, label, sweep_label, sweep_rows):
     add("model's residual at tt. Without calibration the gain term adds its share at 100 fF. A one-point")
     add("calibration of Cref (one measurement of a known capacitance at test) removes the gain term, and")
     add("what is left is the systematic error and the mismatch spread. Noise is not included, see below.")
+    add(f"The mismatch spread at tt and ff_hot is three standard deviations of {draws_label}, at ff_hot taken")
+    add("at 1.08 V, where the same leakage moves dC most. No such run covers ss_cold, so its spread is three")
+    add(f"times the larger of its two {count}-draw deviations in the {label}.")
     add("")
 
     add("Noise")
@@ -492,13 +605,19 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "model" / "runs"), help="the model's corner runs")
     parser.add_argument("--sweep", default=str(ROOT / "build" / "model" / "sweep.csv"))
     parser.add_argument("--sweep-label", required=True, help="the run that made the model's figures")
+    parser.add_argument("--mismatch", default=str(ROOT / "build" / "mismatch" / "summary.json"),
+                        help="the summary of make mismatch")
+    parser.add_argument("--mismatch-label", required=True, help="the run that made the mismatch draws")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for datasheet.rst and its figures")
     args = parser.parse_args(argv)
-    out = ROOT / "doc" / "figures"
+    doc = Path(args.doc)
+    out = doc / "figures"
     out.mkdir(parents=True, exist_ok=True)
     try:
         sweep_rows = figures.read_sweep(args.sweep)
+        draws = read_draws(args.mismatch)
         data = gather(args.run, args.runs)
-        text = document(data, args.label, args.sweep_label, sweep_rows)
+        text = document(data, args.label, args.sweep_label, sweep_rows, draws, args.mismatch_label)
         figures.plot_linearity(args.run, args.label, out / "dac_linearity.png")
         figures.plot_noise(args.run, args.label, out / "noise_terms.png")
         figures.plot_dc_error(args.run, args.label, sweep_rows, out / "dc_error.png")
@@ -506,10 +625,12 @@ def main(argv=None):
         measured = [data["model"][f"t{phase}_ns"] for phase in PHASES]
         plot_ramps(at_step(tt, 50e-15), measured, args.label, out / "ramps_tt.png")
         plot_model_check(data["model"], args.label, out / "model_check.png")
+        figures.plot_mismatch(draws, [DRAW_POINTS[corner] for corner in ("tt", "ff_hot")], args.mismatch_label,
+                              out / "mismatch.png")
     except (RunFolderError, ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    (ROOT / "doc" / "datasheet.rst").write_text(text + "\n")
+    (doc / "datasheet.rst").write_text(text + "\n")
     return 0
 
 

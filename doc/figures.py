@@ -1,4 +1,4 @@
-"""Datasheet plots from a signoff run folder and the model's sweep; doc/datasheet.py calls them."""
+"""Datasheet plots from a signoff run folder, the model's sweep and the mismatch draws; doc/datasheet.py calls them."""
 
 import csv
 import re
@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from capmeter.linearity import CODES
+from capmeter.mismatch import targets as mismatch_targets
 from capmeter.runlog import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,6 +154,35 @@ def plot_dc_error(run, label, sweep, target):
     axes.legend(fontsize=7, ncol=2)
     axes.set_title(f"dC error at code 20, limit 4 fF (points: transistors, lines: model)\n{label}, extracted array", fontsize=8)
     axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
+def plot_mismatch(draws, names, label, target):
+    """Every draw of make mismatch at each point, against the draw target and the specification's limit."""
+    limits, ci_limit = mismatch_targets()
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    arrays = sorted({draws[name]["array"] for name in names})
+    for index, name in enumerate(names):
+        point = draws[name]
+        values = [point["values_ff"][seed] for seed in sorted(point["values_ff"], key=int)]
+        offsets = np.linspace(-0.25, 0.25, len(values))
+        axes.plot(index + offsets, values, "o", ms=3, color="#1565c0")
+        axes.errorbar(index + 0.38, point["mean_ff"], yerr=point["sigma_ff"], fmt="s", ms=4, color="#c62828",
+                      capsize=3, label="mean and sigma" if index == 0 else None)
+        draw_limit = limits[name][1]
+        axes.hlines([-draw_limit, draw_limit], index - 0.45, index + 0.45, colors="k", lw=0.8, ls="--",
+                    label="draw target" if index == 0 else None)
+    axes.axhline(ci_limit, color="k", lw=0.8, label="limit")
+    axes.axhline(-ci_limit, color="k", lw=0.8)
+    axes.set_xticks(range(len(names)), [draws[name]["title"] for name in names])
+    axes.set_ylim(-ci_limit - 0.6, ci_limit + 0.6)
+    axes.set_ylabel("dC error (fF)")
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"dC error of each mismatch draw, {draws[names[0]]['draws']} draws a point\n"
+                   f"{label}, {' and '.join(arrays)} array", fontsize=8)
+    axes.grid(axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     plt.close(figure)
