@@ -520,8 +520,8 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add(table(("Corner", f"Sigma of {count} draws, -50 / +50 fF (fF)", "Worst (fF)"), rows))
     add("")
     add(f"So few draws give only a rough spread, and the accuracy below takes its spread from {draws_label},")
-    add("which runs more draws of the whole front end at +50 fF at tt and at ff, 85 C and 1.08 V, where the")
-    add("select network leaks most and the ramp current is lowest (see the front-end mismatch note):")
+    add(f"which runs {tt_draws['draws']} draws of the whole front end at +50 fF at tt and at ff, 85 C and 1.08 V,")
+    add("where the select network leaks most and the ramp current is lowest (see the front-end mismatch note):")
     add("")
     rows = []
     for corner in ("tt", "ff_hot"):
