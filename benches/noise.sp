@@ -55,7 +55,7 @@ rnoise nin 0 1k
 rref2 ref2 0 {rext}
 xbias2 vdd 0 ref2 vbp2 vbpc2 vbpcmp2 bias
 xdac2 vdd 0 vbp2 vbpc2 vdd 0 vdd 0 0 0 vdd 0 vdd vdd ramp2 dac_array
-xsw2 vdd 0 ramp2 reftop2 cx2 dumtop2 0 selr2 selx2 switches
+xsw2 vdd 0 vref ramp2 reftop2 cx2 dumtop2 0 selr2 selx2 switches
 vselr2 selr2 0 0
 vselx2 selx2 0 0
 xcmp2 vdd 0 ramp2 vref vbpcmp2 stop2 stopi2 comparator

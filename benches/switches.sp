@@ -1,40 +1,43 @@
-switches: on-resistance, far-net balance, injected charge; dac_drive stop delay
+switches: on-resistance, far-net balance, injected charge, leakage into RAMP; dac_drive stop delay
 .include ../cells/switches.spice
 .include ../cells/dac_drive.spice
 .include ../cells/bias.spice
 .include ../cells/dac_array.spice
 
 .param redge=1k
+.csparam vdd_cs={vdd}
 
 vdd vdd 0 {vdd}
+vvref vref 0 0.3
 
 * ON-RESISTANCE
 * 1 mV across the selected path at 0.3 V, and across the reset path at 0 V
 vron vron 0 0.3
 vfar vfar 0 0.299
 vrst0 vrst0 0 1m
-xron0 vdd 0 vron ron0r ron0x dumtop0 0 0 0 switches
+xron0 vdd 0 vref vron ron0r ron0x dumtop0 0 0 0 switches
 vdum0 dumtop0 vfar 0
-xron1 vdd 0 vron reftop1 ron1x ron1d 0 vdd 0 switches
+xron1 vdd 0 vref vron reftop1 ron1x ron1d 0 vdd 0 switches
 vref1 reftop1 vfar 0
-xron2 vdd 0 vron ron2r cx2 ron2d 0 0 vdd switches
+xron2 vdd 0 vref vron ron2r cx2 ron2d 0 0 vdd switches
 vcx2 cx2 vfar 0
-xronr vdd 0 vrst0 ronrr ronrx ronrd vdd 0 0 switches
+xronr vdd 0 vref vrst0 ronrr ronrx ronrd vdd 0 0 switches
 
 * FAR-NET CAPACITANCE
 * Each select state alone with RAMP at 0.15 V and no load on the far pins, beside a copy of Cref
 vac vac 0 dc 0.15 ac 1
 vac0 vac0 vac 0
-xac0 vdd 0 vac0 ac0r ac0x ac0d 0 0 0 switches
+xac0 vdd 0 vref vac0 ac0r ac0x ac0d 0 0 0 switches
 vac1 vac1 vac 0
-xac1 vdd 0 vac1 ac1r ac1x ac1d 0 vdd 0 switches
+xac1 vdd 0 vref vac1 ac1r ac1x ac1d 0 vdd 0 switches
 vac2 vac2 vac 0
-xac2 vdd 0 vac2 ac2r ac2x ac2d 0 0 vdd switches
+xac2 vdd 0 vref vac2 ac2r ac2x ac2d 0 0 vdd switches
 vacc vacc vac 0
 xcref vacc 0 cap_cmim w=18.2u l=18.2u
 
 * RESET RELEASE IN EACH PHASE
-* RAMP floats on Cp after RST falls, and its step times the total load is the injected charge
+* RAMP floats on Cp after RST falls, and its step times the total load is the injected charge.
+* VREF comes through the front end's 1 kOhm and 10 pF, since the far nets rise from it.
 vrst rstsrc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0
 + 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0 600n 0 600.2n {vdd})
 vselr selrsrc 0 pwl(0 0 250n 0 250.2n {vdd} 450n {vdd} 450.2n 0)
@@ -42,16 +45,30 @@ vselx selxsrc 0 pwl(0 0 470n 0 470.2n {vdd} 650n {vdd} 650.2n 0)
 rrst rstsrc rst {redge}
 rselr selrsrc selr {redge}
 rselx selxsrc selx {redge}
-xtr vdd 0 ramp reftop cx dumtop rst selr selx switches
+vtrref trref_src 0 0.3
+rtrref trref_src trref 1k
+ctrref trref 0 10p
+xtr vdd 0 trref ramp reftop cx dumtop rst selr selx switches
 cpramp ramp 0 1p
 cxmems cx 0 500f
 
 * SELECT CHANGE
-* RAMP is held at 0 V with RST low, and the charge through the meter is what a select change injects
+* RAMP is held at 0 V with RST low, and the charge through the meter is what a select change
+* injects. VREF is tied to VSS, so the far nets rest at VSS as they do while RST is high.
 vselq selqsrc 0 pwl(0 0 700n 0 700.2n {vdd} 800n {vdd} 800.2n 0)
 rselq selqsrc selq {redge}
 vmeter rampq 0 0
-xq vdd 0 rampq reftopq cxq dumtopq 0 selq 0 switches
+xq vdd 0 0 rampq reftopq cxq dumtopq 0 selq 0 switches
+
+* LEAKAGE INTO RAMP
+* One instance with RST low is set to each phase's selects in turn while RAMP is swept from 0 to
+* 0.3 V, so that under mismatch every phase sees the same devices. Each path's own current is
+* read from its select gate's devices, which is valid while the cell is a schematic. The kit's
+* model gives ids from the higher terminal, here the far net, so it flows into RAMP.
+vlkramp lkramp 0 0
+vlkselr lkselr 0 0
+vlkselx lkselx 0 0
+xlk vdd 0 vref lkramp lkref lkcx lkdum 0 lkselr lkselx switches
 
 * DAC DRIVE
 * All bits set into the DAC array itself, biased by its own bias cell, with STOPI given a
@@ -71,6 +88,34 @@ vdacout dacout 0 0.3
 .control
 save vdd ramp i(vmeter) i(vddd) stopi start d4 db4 d3 db3 d2 db2 d1 db1 d0 db0
 save i(vdum0) i(vref1) i(vcx2) i(vrst0) i(vac0) i(vac1) i(vac2) i(vacc)
+save i(vlkramp) @n.xlk.xrefsn.nsg13_lv_nmos[ids] @n.xlk.xrefsp.nsg13_lv_pmos[ids]
+save @n.xlk.xcxsn.nsg13_lv_nmos[ids] @n.xlk.xcxsp.nsg13_lv_pmos[ids]
+save @n.xlk.xdumsn.nsg13_lv_nmos[ids] @n.xlk.xdumsp.nsg13_lv_pmos[ids]
+
+* leakage into RAMP, each phase, averaged over the sweep by its trapezoidal integral
+dc vlkramp 0 0.3 10m
+let q = integ(i(vlkramp))
+let leak0_na = 1e9*q[length(q)-1]/0.3
+let q = integ(@n.xlk.xrefsn.nsg13_lv_nmos[ids] + @n.xlk.xrefsp.nsg13_lv_pmos[ids])
+let ioff_reftop_na = 1e9*q[length(q)-1]/0.3
+let q = integ(@n.xlk.xcxsn.nsg13_lv_nmos[ids] + @n.xlk.xcxsp.nsg13_lv_pmos[ids])
+let ioff_cx_na = 1e9*q[length(q)-1]/0.3
+print leak0_na ioff_reftop_na ioff_cx_na
+alter vlkselr dc = vdd_cs
+dc vlkramp 0 0.3 10m
+let q = integ(i(vlkramp))
+let leak1_na = 1e9*q[length(q)-1]/0.3
+let q = integ(@n.xlk.xdumsn.nsg13_lv_nmos[ids] + @n.xlk.xdumsp.nsg13_lv_pmos[ids])
+let ioff_dumtop_na = 1e9*q[length(q)-1]/0.3
+print leak1_na ioff_dumtop_na
+set leak1 = $&leak1_na
+alter vlkselr dc = 0
+alter vlkselx dc = vdd_cs
+dc vlkramp 0 0.3 10m
+let q = integ(i(vlkramp))
+let leak2_na = 1e9*q[length(q)-1]/0.3
+let leak_diff_na = $leak1 - leak2_na
+print leak2_na leak_diff_na
 
 * on-resistance
 op

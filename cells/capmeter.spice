@@ -8,7 +8,7 @@
 xbias VDD VSS REF vbp vbpc vbpcmp bias
 xdrive VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 START stopi d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 dac_drive
 xdac VDD VSS vbp vbpc d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 RAMP dac_array
-xswitch VDD VSS RAMP REFTOP CX DUMTOP RST SELR SELX switches
+xswitch VDD VSS VREF RAMP REFTOP CX DUMTOP RST SELR SELX switches
 xcomp VDD VSS RAMP VREF vbpcmp STOP stopi comparator
 
 * WIRE LOADS (estimates until layout)
