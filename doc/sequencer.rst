@@ -2,7 +2,7 @@ Sequencer
 =========
 
 The sequencer (rtl/sequencer.sv) runs one capacitance measurement as three ramps.
-For each ramp it holds RAMP in reset, closes the select of the phase, releases the reset and raises START, which lets the DAC charge the ramp.
+For each ramp it holds RAMP in reset, closes the select of the phase, then releases the reset and raises START on the same clock edge, which lets the DAC charge the ramp.
 The ramp ends when the comparator's STOP arrives through a two-flop synchroniser, or when a timeout expires.
 The design is synchronous to CLK (10 MHz), with an asynchronous active-low reset.
 After RST_N is released, READY waits out the bias filter's settling before a measurement is accepted.
@@ -87,12 +87,7 @@ Sequence
      - 1
      - 0
      - of the phase
-     - after RESET_CYCLES cycles, to GUARD
-   * - GUARD
-     - 0
-     - 0
-     - of the phase
-     - after one cycle, to RAMP, or to RECOVER with an error if the synchronised STOP is high
+     - after RESET_CYCLES cycles, to RAMP, or to RECOVER with an error if the synchronised STOP is high
    * - RAMP
      - 0
      - 1
@@ -105,9 +100,13 @@ Sequence
      - after one cycle, to RESET of the next phase, or to IDLE with DONE or ERR after phase 2 or an error
 
 The selects change only on the edge that leaves IDLE or RECOVER, when RST has been high for at least a cycle, so the phase's select is set on the first reset cycle and no select moves while RST is low.
+RST falls on the edge that raises START, so RAMP is never left floating before its ramp.
+While it floated, leakage from the far nets charged it by a different amount in each phase, a charge that does not scale with the load and so does not cancel in the ratio.
+Any current that flows into the closed reset switch just before START is the same in every phase and cancels.
 An error ends the measurement at once, without the remaining phases.
-A STOP that is already high in the guard cycle means a stuck comparator or an open reset, so no ramp is started and ERR is raised.
-The guard cycle sees STOP as it was two edges earlier, so a STOP that rises in the last two cycles before START is not flagged and ends the ramp after one or two cycles.
+A STOP that is already high in the last reset cycle means a stuck comparator or an open reset, so RST stays high, no ramp is started and ERR is raised.
+That cycle sees STOP as it was two edges earlier, so a STOP that rises in the last two cycles before START is not flagged and ends the ramp after one or two cycles.
+After a ramp, STOP must fall within three cycles of RST's rise to pass this test, against about 50 ns for the comparator.
 The front-end bench checks that STOP is low at every START.
 
 The synchronised STOP is seen by the state register on the third rising edge after STOP rises, so START stays high for 200 to 300 ns past STOP.
@@ -124,30 +123,26 @@ The table counts rising edges for the typical ramps (411, 562 and 577 ns from ST
 
    * - Phase
      - RESET
-     - GUARD
      - START high
      - RECOVER
      - Cycles
    * - 0 (Cp)
      - 4
-     - 1
      - 7
      - 1
-     - 13
+     - 12
    * - 1 (Cp + Cref)
      - 4
-     - 1
      - 8
      - 1
-     - 14
+     - 13
    * - 2 (Cp + Cx)
      - 4
-     - 1
      - 8
      - 1
-     - 14
+     - 13
 
-DONE rises 41 cycles (4.1 us) after the edge that takes GO.
+DONE rises 38 cycles (3.8 us) after the edge that takes GO.
 A ramp of code 1 at ss_cold (about 11 us for Cp and 15 us with Cref) keeps START high for 113, 153 and 157 cycles, well inside the timeout of 256.
 
 Clock gating
@@ -174,7 +169,7 @@ The enables are decoded from the registers themselves, so they are known as soon
      - state other than IDLE
      - every cycle of a measurement
    * - step_gate
-     - state (3), phase (2), error flag, RST, SELR, SELX, START, DONE, ERR
+     - state (2), phase (2), error flag, RST, SELR, SELX, START, DONE, ERR
      - next state differs from the state
      - on each change of state, 4 times a phase
    * - carry_gate
@@ -182,14 +177,14 @@ The enables are decoded from the registers themselves, so they are known as soon
      - next value of those bits differs
      - on a carry out of bit 2 and on the clear after it, so never in a typical ramp
 
-The phase counter returns to zero on the edge that leaves RESET or RAMP, and its low bits are also cleared in GUARD and RECOVER, so every count starts at zero.
-The synchroniser is clocked from the first reset cycle, so by the guard cycle it has flushed whatever it held in idle.
+The phase counter returns to zero on the edge that leaves RESET or RAMP, and its low bits are also cleared in RECOVER, so every count starts at zero.
+The synchroniser is clocked from the first reset cycle, so by the last reset cycle it has flushed whatever it held in idle.
 The state register moves only on a change of state, and every output changes only with the state.
 In idle after the warm-up no register is clocked at all, and only the gates and the root of the clock tree see CLK.
 
-The counters are one bit shorter than before the gating, since they hold WARMUP - 1 and TIMEOUT - 1 at most, which leaves 33 flip-flops.
-In the supply bench's measurement at tt, from the first START to DONE (36 cycles), the five registers behind run_gate are clocked 36 times, the twelve behind step_gate 10 times, and the others never.
-That is 300 register clock edges, about 8 registers clocked in every cycle on average, against 35 without the gates.
+The counters are one bit shorter than before the gating, since they hold WARMUP - 1 and TIMEOUT - 1 at most, which leaves 32 flip-flops with the two-bit state register.
+In the supply bench's measurement at tt, from the first START to DONE (34 cycles), the five registers behind run_gate are clocked 34 times, the eleven behind step_gate 8 times, and the others never.
+That is 258 register clock edges, about 7.6 registers clocked in every cycle on average, against 35 without the gates.
 
 Logic current
 ~~~~~~~~~~~~~
@@ -259,13 +254,13 @@ Verification
 Both testbenches run in Icarus (``iverilog -g2012``) through ``rtl/bench/run.sh``, with the kit's cell models (sg13g2_stdcell.v and sg13g2_udp.v) read as libraries for the clock gates.
 The script stops with an error when a tool is missing, the compile fails, the simulation breaks off or the summary line is absent, so such a run is never read as a pass.
 They run as the command benches seqbench and seqreset of signoff/capmeter.toml, or by hand with ``make seqbench`` and ``make seqreset``.
-Both ran with Icarus 13 and with Icarus 12.
+Both ran with Icarus 13 and with Icarus 12 before RST was held until START, and with Icarus 13 since.
 
 The self-checking testbench (rtl/bench/sequencer_tb.sv) drives the sequencer with WARMUP = 1024 against a behavioural front end (rtl/bench/frontend_model.sv).
 In the model, STOP rises a set time after START rises, provided START stays high and RST low, and falls 30 ns after RST rises.
 The model can also hold STOP high or never raise it.
-Each measurement is checked at every falling clock edge against the sequence above: the outputs of every reset, guard, ramp and recovery cycle, START's fall on the third edge after STOP, and the result.
-In every cycle the testbench also checks that no select moves while RST is low, that the two selects are never high together and that START is never high with RST.
+Each measurement is checked at every falling clock edge against the sequence above: the outputs of every reset, ramp and recovery cycle, START's fall on the third edge after STOP, and the result.
+In every cycle the testbench also checks that no select moves while RST is low, that the two selects are never high together, that START is never high with RST, and that RST is never low without START, which would leave RAMP floating.
 
 .. list-table::
    :header-rows: 1
@@ -290,16 +285,16 @@ In every cycle the testbench also checks that no select moves while RST is low, 
    * - timeout after a stopped ramp
      - STOP ends the Cp ramp and never rises in the Cref ramp: START high for exactly 256 cycles in phase 1, so the phase counter started from zero
    * - STOP high at START
-     - STOP stuck high: no START, ERR after the guard cycle
+     - STOP stuck high: RST stays high, no START, ERR after the reset cycles
    * - after a stuck STOP
-     - the next measurement runs every reset, guard and ramp cycle in full
+     - the next measurement runs every reset and ramp cycle in full
    * - RST_N in a ramp
      - RST_N falls in the Cref ramp: idle values and READY low 1 ns later, a full warm-up again, then a normal measurement
    * - GO right after READY
      - GO high on the first edge after the one that raises READY starts the measurement on that edge, once the warm-up's gate has closed
 
-The bench makes 4,511 checks and reports ``failures = 0`` on the sequencer (``signoff sim signoff/capmeter.toml seqbench``, working tree).
-The planted fault tests/faults/err_on_stuck_stop.patch makes the guard cycle's test of STOP also ask for START, which is low in that cycle, and the bench then reports 804 failures: 12 in the case of STOP high at START, and 792 in the next case, because the faulty measurement is still running when that case raises GO.
+The bench makes 4,483 checks and reports ``failures = 0`` on the sequencer (``signoff sim signoff/capmeter.toml seqbench``, working tree).
+The planted fault tests/faults/err_on_stuck_stop.patch makes the last reset cycle's test of STOP also ask for START, which is low in that cycle, and the bench then reports 12 failures, all in the case of STOP high at START.
 The fault's entry in signoff/capmeter.toml expects the row sequencer_bench to fail.
 Seven other mutations of the RTL before the clock gates, each tried in a copy outside the project, were caught by the bench as well (warm-up and timeout one cycle long, three reset cycles, one synchroniser stage, GO taken without READY, DONE raised after an error, ERR left out of the reset).
 On the gated RTL, three mutations of the gates' enables were caught in the same way (the carry gate opened only on a carry, so the high bits are never cleared, the same gate shut on the edge that leaves RAMP, and the run gate shut in RESET).

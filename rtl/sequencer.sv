@@ -19,18 +19,17 @@ module sequencer #(
     output logic err
 );
 
-    localparam logic [2:0] IDLE    = 3'd0;
-    localparam logic [2:0] RESET   = 3'd1;
-    localparam logic [2:0] GUARD   = 3'd2;
-    localparam logic [2:0] RAMP    = 3'd3;
-    localparam logic [2:0] RECOVER = 3'd4;
+    localparam logic [1:0] IDLE    = 2'd0;
+    localparam logic [1:0] RESET   = 2'd1;
+    localparam logic [1:0] RAMP    = 2'd2;
+    localparam logic [1:0] RECOVER = 2'd3;
 
     // The counters hold WARMUP - 1 and TIMEOUT - 1 at most.
     localparam int WARM_BITS = WARMUP > 2 ? $clog2(WARMUP) : 1;
     localparam int COUNT_BITS = TIMEOUT > 8 ? $clog2(TIMEOUT) : 4;
     localparam int LOW_BITS = 3;       // phase counter bits clocked in every counting cycle
 
-    logic [2:0] state, state_next;
+    logic [1:0] state, state_next;
     logic [1:0] phase, phase_next;
     logic [COUNT_BITS-1:0] count, count_next;
     logic [WARM_BITS-1:0] warm_count;
@@ -57,7 +56,7 @@ module sequencer #(
 
     // STOP SYNCHRONISER
     // It is clocked from the first reset cycle of a measurement, so it has flushed
-    // whatever it held in idle by the guard cycle.
+    // whatever it held in idle by the last reset cycle.
     always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
             stop_meta <= 1'b0;
@@ -111,24 +110,18 @@ module sequencer #(
                 end
             end
 
-            RESET: begin
-                if (count == COUNT_BITS'(RESET_CYCLES - 1)) begin
-                    state_next = GUARD;
-                    rst_next = 1'b0;
-                end else begin
-                    count_next = count + 1'b1;
-                end
-            end
-
-            // STOP must still be low after the reset: a high one means a stuck
+            // RST falls on the edge that raises START, so RAMP never floats before its
+            // ramp. STOP must be low by the last reset cycle: a high one means a stuck
             // comparator or an open reset, and no ramp is started.
-            GUARD: begin
-                if (stop_sync) begin
+            RESET: begin
+                if (count != COUNT_BITS'(RESET_CYCLES - 1)) begin
+                    count_next = count + 1'b1;
+                end else if (stop_sync) begin
                     state_next = RECOVER;
                     failed_next = 1'b1;
-                    rst_next = 1'b1;
                 end else begin
                     state_next = RAMP;
+                    rst_next = 1'b0;
                     start_next = 1'b1;
                 end
             end
@@ -157,12 +150,6 @@ module sequencer #(
                     selr_next = (phase == 2'd0);
                     selx_next = (phase == 2'd1);
                 end
-            end
-
-            default: begin
-                state_next = IDLE;
-                rst_next = 1'b1;
-                start_next = 1'b0;
             end
         endcase
     end

@@ -66,7 +66,8 @@ module sequencer_tb;
     endtask
 
     // Rules that hold in every cycle: selects move only while RST is high (or under
-    // RST_N, which moves them together with RST), one select at a time, no START under RST.
+    // RST_N, which moves them together with RST), one select at a time, no START under RST,
+    // and no RST low without START, which would leave RAMP floating.
     logic last_rst, last_selr, last_selx;
     bit reset_between = 1'b1;
     always @(negedge rst_n) reset_between = 1'b1;
@@ -77,6 +78,8 @@ module sequencer_tb;
             fail("both selects high");
         if (start === 1'b1 && rst !== 1'b0)
             fail("START high while RST is not low");
+        if (rst === 1'b0 && start !== 1'b1)
+            fail("RST low while START is not high");
         {last_rst, last_selr, last_selx} = {rst, selr, selx};
         reset_between = !rst_n;
     end
@@ -135,8 +138,6 @@ module sequencer_tb;
                                1'b1, e_selr, e_selx, 1'b0, 1'b1, 1'b0, 1'b0);
                 @(negedge clk);
             end
-            expect_outputs($sformatf("phase %0d guard cycle", phase), 1'b0, e_selr, e_selx, 1'b0, 1'b1, 1'b0, 1'b0);
-            @(negedge clk);
 
             // START is due until the timeout, or until the third rising edge after STOP rose
             if (outcome != STUCK) begin
