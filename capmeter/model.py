@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import MISSING, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +48,7 @@ class Parameters:
     first_stage_psd: tuple          # V^2/Hz at the input, referred from (out1, out1b)
     first_stage_transfer: tuple     # |H1(f)|^2 / |H1(0)|^2 from INP to (out1, out1b)
     first_stage_gain: float         # |H1(0)|, V/V
+    leak: tuple = (0.0, 0.0, 0.0)   # A into RAMP, mean over 0 V to V_th, phases 0, 1, 2
     code_table: tuple = ()          # ((code, current, conductance), ...) for other codes
 
     def __post_init__(self):
@@ -70,7 +71,7 @@ class Parameters:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter '{name}' must be positive, got {getattr(self, name)!r}")
-        for name in ("cap", "ron", "c_far", "q_release", "q_start"):
+        for name in ("cap", "ron", "c_far", "q_release", "q_start", "leak"):
             if len(getattr(self, name)) != len(PHASES):
                 raise ModelError(f"parameter '{name}' needs one value for each of phases 0, 1, 2")
         for name in ("cap", "ron", "c_far"):
@@ -100,7 +101,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ModelError("parameters must be a table of names and values")
         names = [item.name for item in fields(cls)]
-        missing = [item.name for item in fields(cls) if item.name not in data and item.name != "code_table"]
+        missing = [item.name for item in fields(cls) if item.name not in data and item.default is MISSING]
         if missing:
             raise ModelError(f"missing parameter(s): {', '.join(missing)}")
         unknown = sorted(set(data) - set(names))
@@ -204,6 +205,11 @@ def mean_current(params, phase):
     return (i_end - i_begin) / math.log(i_end / i_begin)
 
 
+def leak_charge(params, phase):
+    """C_k V_th leak_k / I: the charge that leaks into RAMP over a ramp, which grows as 1/I."""
+    return params.cap[phase] * params.v_th * params.leak[phase] / mean_current(params, phase)
+
+
 def slope(params, phase):
     """S_k = I/C_k at the crossing."""
     return current_at(params, params.v_th) / params.cap[phase]
@@ -217,16 +223,19 @@ def lag(params, phase):
 def terms(params, phase):
     cap = params.cap[phase]
     ramp_slope = slope(params, phase)
+    current = mean_current(params, phase)
+    leaked = leak_charge(params, phase)
     return {
         "delay": delay(params, ramp_slope),
-        "charge": (cap * params.v_th - charge(params, phase)) / mean_current(params, phase),
+        "charge": (cap * params.v_th - charge(params, phase) - leaked) / current,
+        "leak": -leaked / current,
         "lag": lag(params, phase),
         "slope": ramp_slope,
     }
 
 
 def crossing_time(params, phase):
-    """t_k = t_d(S_k) + (C_k V_th - Q_k)/I + lag_k."""
+    """t_k = t_d(S_k) + (C_k V_th - Q_k - Q_leak,k)/I + lag_k; the leak's part is inside the charge term."""
     parts = terms(params, phase)
     return parts["delay"] + parts["charge"] + parts["lag"]
 
@@ -318,6 +327,9 @@ def figures(params):
             f"q_release{phase}_fc": params.q_release[phase] * 1e15,
             f"q_start{phase}_fc": params.q_start[phase] * 1e15,
             f"q{phase}_mv": charge(params, phase) / params.cap[phase] * 1e3,
+            f"leak{phase}_na": params.leak[phase] * 1e9,
+            f"q_leak{phase}_fc": leak_charge(params, phase) * 1e15,
+            f"leak_time{phase}_ns": parts["leak"] * 1e9,
             f"current{phase}_ua": mean_current(params, phase) * 1e6,
             f"noise_reset{phase}_ff": noise["reset"] * 1e15,
             f"noise_dac{phase}_ff": noise["dac"] * 1e15,

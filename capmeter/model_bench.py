@@ -126,7 +126,7 @@ def _comparator(folder, slope):
 def _switches(folder):
     _, found = simulate("switches", DECKS / "switches.sp", folder,
                         needed=["cref_f"] + [f"{name}{k}_{unit}" for k in range(3)
-                                             for name, unit in (("ron", "ohm"), ("cfar", "ff"))])
+                                             for name, unit in (("ron", "ohm"), ("cfar", "ff"), ("leak", "na"))])
     return found
 
 
@@ -220,6 +220,7 @@ def parameters(blocks, noise_figures, spectra):
         first_stage_psd=_floats(spectra[4][1]),
         first_stage_transfer=_floats(first_shape),
         first_stage_gain=float(np.sqrt(first_gain)),
+        leak=tuple(switches[f"leak{k}_na"] * 1e-9 for k in range(3)),
         code_table=table,
     )
 

@@ -18,6 +18,7 @@ from capmeter.model import (
     lag,
     noise_terms,
     predict,
+    terms,
     times,
 )
 from capmeter.noise_post import BOLTZMANN
@@ -104,6 +105,39 @@ def test_another_code_and_step(ideal):
         at_code(ideal, 3)
 
 
+# LEAKAGE
+
+def test_equal_leakage_moves_every_time_and_cancels(ideal):
+    # 1 nA into a 1 pF ramp of 0.3 V at 1 uA is 0.3 fC, so t0 comes 0.3 ns early
+    leaky = replace(ideal, leak=(1e-9,) * 3)
+    assert times(ideal)[0] - times(leaky)[0] == pytest.approx(0.3e-9, rel=1e-9)
+    assert times(ideal)[2] - times(leaky)[2] == pytest.approx(0.465e-9, rel=1e-9)
+    assert predict(leaky).dc == pytest.approx(predict(ideal).dc, rel=1e-9)
+
+
+def test_leakage_of_the_cref_phase_moves_dc_by_the_hand_figure(ideal):
+    # by hand: t1 comes 1.5 pF x 0.3 V x 1 nA / (1 uA)^2 = 0.45 ns early, so
+    # dC = 500 fF x 15.45 / 149.55 = 51.655 fF, and 48.355 fF for a current out of RAMP
+    into = replace(ideal, leak=(0.0, 1e-9, 0.0))
+    out_of = replace(ideal, leak=(0.0, -1e-9, 0.0))
+    assert predict(into).dc * 1e15 == pytest.approx(51.655, abs=1e-3)
+    assert predict(out_of).dc * 1e15 == pytest.approx(48.355, abs=1e-3)
+    assert terms(into, 1)["leak"] == pytest.approx(-0.45e-9, rel=1e-9)
+
+
+def test_leakage_error_grows_as_one_over_the_current(ideal):
+    # at half the current t1 comes 1.8 ns early: dC = 500 fF x 31.8 / 298.2 = 53.320 fF
+    into = replace(ideal, leak=(0.0, 1e-9, 0.0))
+    half = at_code(into, 10)
+    assert predict(half).dc * 1e15 == pytest.approx(53.320, abs=1e-3)
+    error = lambda params: predict(params).dc - 50e-15
+    assert error(half) / error(into) == pytest.approx(2.0, rel=0.01)
+
+
+def test_older_parameters_have_no_leakage(ideal):
+    assert ideal.leak == (0.0, 0.0, 0.0)
+
+
 # NOISE
 
 def test_noise_terms_match_the_hand_budget(ideal):
@@ -151,7 +185,7 @@ def test_figures_carry_every_term(ideal):
     result = figures(ideal)
     for name in ("model_t1_ns", "delay1_ns", "lag1_ns", "q1_mv", "cap1_ff", "ron1_ohm", "c_far1_ff",
                  "noise_reset1_ff", "noise_dac1_ff", "noise_filter1_ff", "noise_comparator1_ff",
-                 "noise_ramp1_ff", "noise_dc_ff", "model_dc_ff"):
+                 "noise_ramp1_ff", "noise_dc_ff", "model_dc_ff", "leak1_na", "q_leak1_fc", "leak_time1_ns"):
         assert math.isfinite(result[name])
     assert result["model_t1_ns"] == pytest.approx(450.0, rel=1e-9)
 
@@ -184,6 +218,7 @@ def test_missing_file_fails(tmp_path):
     ("comparator_transfer", (1.0,) * 60), ("comparator_transfer", (2.0,) + (1.0,) * 60),
     ("comparator_transfer", (1.0, -0.5) + (1.0,) * 59), ("first_stage_transfer", (0.5,) * 61),
     ("first_stage_psd", (1e-16,) * 60), ("first_stage_gain", 0.0), ("comparator_gain", -50.0),
+    ("leak", (1e-9, 1e-9)), ("leak", ("1n", 0.0, 0.0)), ("leak", (float("nan"), 0.0, 0.0)),
 ])
 def test_bad_values_fail(name, value):
     data = json.loads((CASES / "ideal.json").read_text())

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -61,3 +62,14 @@ def test_ideal_sweep_has_no_error():
     assert len(rows) == 28 * 9
     assert max(abs(row["dc_error_ff"]) for row in rows) < 1e-9
     assert "tt" in summary(rows)
+
+
+def test_sweep_shows_the_leakage_growing_at_low_codes():
+    # 1 nA into RAMP in the Cref phase alone, at the step where Cx equals Cref:
+    # t1 comes 0.45 ns early at code 20, so dC reads 500 fF x 0.45 / 149.55 = 1.5045 fF,
+    # and 11.25 ns early at code 4, so 500 fF x 11.25 / 738.75 = 7.614 fF
+    params = replace(Parameters.load(CASES / "ideal.json"), leak=(0.0, 1e-9, 0.0))
+    rows = {(row["code"], row["step_ff"]): row for row in sweep(params, bench_cx())}
+    assert rows[20, 0.0]["leak_dc_ff"] == pytest.approx(1.5045, abs=1e-3)
+    assert rows[4, 0.0]["leak_dc_ff"] == pytest.approx(7.614, abs=1e-3)
+    assert rows[4, 0.0]["leak_t1_ns"] == pytest.approx(-11.25, abs=1e-6)
