@@ -277,6 +277,78 @@ Slow switches bench
    A 20 ps maximum step made 42,000 points and took 2 min 50 s. A 0.5 ns step
    gives the same figures in 15 s.
 
+Off-leakage of the select network under mismatch
+   With the far resets to VSS, a deselected 3.3/0.13 um select NMOS saw VGS = 0
+   and up to 0.3 V across it through the whole ramp. We probed the drain current
+   of every select, far-reset and ramp-reset device in a scratch copy of the
+   front-end deck (ff_hot, +50 fF, mismatch draws 1 and 2, switches as a
+   schematic, DAC array extracted). In draw 1 the deselected selects leaked
+   2.63, 1.64 and 1.48 nA out of RAMP (REFTOP, CX, DUMTOP, mean over each ramp),
+   the selected path's far reset 0.52 to 0.69 nA and the ramp reset 2.65 nA in
+   every phase. The three phases lost 7.62, 6.29 and 7.35 nA, which predicts
+   +2.09 fF of dC against +2.089 fF simulated; draw 2 predicts -1.22 against
+   -1.028 fF. The ramp reset's share depends on RAMP's voltage alone and cancels.
+   The fix has three parts. The far resets return each deselected far net to a
+   level node that is VREF while RST is low and VSS while RST is high, so every
+   off select gate and the selected path's far reset sit below their source once
+   RAMP leaves 0 V. The select NMOS is 2.2 um wide in place of 3.3 um, because
+   the spread of its leakage grows as the root of W. The far resets are single
+   0.3 um NMOS, the least spread of the widths tried. ``sizing/switches.py``
+   gives the mean leakage over the ramp at ff_hot with its spread over 60 draws:
+   a 2.2 um select with its far net at VREF leaks 0.231 nA (sigma 0.041 nA), a
+   0.3 um far reset 0.030 nA (sigma 0.016 nA), so two phases differ by 0.062 nA
+   rms, against 0.485 nA rms for the landed sizes to VSS.
+
+RAMP charged by the far nets before START
+   The design review's trial with the far resets returned to VREF alone (Design
+   review of the architecture plan, third review, R21) cut every probed leakage
+   4 to 8 times but left 0.76 fF rms of dC at ff, 1.08 V and 85 C, since RAMP
+   floated for the 101 ns guard cycle and the raised far nets charged it by
+   0.27 to 0.50 mV, differently in each phase. The sequencer now releases RST on
+   the edge that raises START. In the same scratch deck on the new design (ff,
+   1.08 V, 85 C, +50 fF, draws 1 to 5) RAMP is -0.30, -0.20 and -0.19 mV at
+   START in phases 0, 1 and 2, about -0.37 fC in each, which is the reset's own
+   release charge (``q_rst`` on the switches bench) and cancels.
+
+Level switch's charge at START
+   The far nets draw up to 0.38 pC from the VREF pin when RST falls (REFTOP and
+   CX in phase 0). In the scratch deck VREF dips to 282.2, 288.0 and 289.0 mV in
+   phases 0, 1 and 2 and is within 7 uV of 0.3 V 100 ns after START, with a
+   time constant near 11 ns, so the dip has gone 300 ns and more before the
+   crossing. At the crossing VREF reads 27 to 40 uV high, which is the
+   comparator's own input current through the pin's 1 kOhm.
+
+Per-path leakage read through the far pins
+   The switches bench first read each path's off current from a 1 Ohm meter
+   that tied its far pin to VREF. At ff_hot the three identical paths read 0.314,
+   0.314 and 0.384 nA, because the level node's pull-down leaks 0.58 nA through
+   the level switch, and the few microvolts it drops there drew current from the
+   forced pins through the far resets (``switches`` at ff_hot, schematic). The
+   bench now reads each path from its
+   select devices' own drain current (0.221 nA each at ff_hot), and the phase
+   figures from the current into RAMP with the far pins free.
+
+Mean leakage biased by the sweep's end points
+   The mean of a DC sweep's points weights the ends as heavily as the rest, and
+   the leakage falls about e-fold every 40 mV, so a 5 mV sweep read it about 5%
+   high. The benches take the trapezoidal integral over a 10 mV sweep, within
+   0.5% of the exact mean for that shape.
+
+Front end under mismatch with the new select network
+   ``signoff sim signoff/capmeter.toml frontend --corner ff_hot --at vdd=1.08
+   --at cx_step=50f --samples 5`` (switches as a schematic, DAC array
+   extracted) gives -0.266, +0.256, +0.240, +0.147 and +0.347 fF for draws 1 to
+   5 (sigma 0.24 fF) and +0.211 fF nominal, against +2.58, -1.23, +0.58, +0.05
+   and -0.43 fF (sigma 1.43 fF) before. From the probed drain currents the
+   leakage's share is -0.258, +0.074, -0.064, -0.063 and +0.138 fF. In draw 1
+   the REFTOP select leaks 0.270 nA against 0.176 nA for CX, a 1.6 sigma
+   difference, as it did with the landed sizes. ``switch_leak`` on the switches
+   bench (ff_hot, 10 draws) is 0.047 nA rms against its 0.1 nA limit. At
+   ff_hot itself (1.32 V, ``--at cx_step=-50f,50f --samples 5``) the draws read
+   +0.089 to +0.375 fF at -50 fF and -0.148 to +0.204 fF at +50 fF, with
+   +0.331 and +0.148 fF nominal, so the row ``dc_error_mismatch`` at ff_hot
+   falls from +2.09 to +0.375 fF.
+
 Front end and noise benches
 ---------------------------
 
@@ -432,6 +504,19 @@ START charge counted twice in the model
    line now runs through 10 and 30 ns, and the capacitance probe uses six levels
    from 0.025 to 0.275 V. The model's t0, t1 and t2 are 0.71, 1.00 and 0.92 ns
    from the transistors' and its dC is 0.36 fF below theirs (``model`` at tt).
+
+RAMP floating in the guard cycle
+   RST fell one cycle before START, so RAMP floated for 101 ns on whatever the
+   switches leaked into it (see the entry on the far nets under Switches and DAC
+   drive). The guard state is gone: the last reset cycle tests the synchronised
+   STOP, and RST falls on the edge that raises START. The state register drops
+   to two bits, and each phase is a cycle shorter. ``seqbench`` reports 0
+   failures in 4,483 checks and the planted ``err_on_stuck_stop`` 12. The flow
+   gives 8.896 and 0.411 ns of setup and hold slack at the slow corner, 9.539
+   and 0.146 ns at the fast one, no routing violations and 191 cells (209
+   before). ``supply`` at tt gives 30.44 uA (analog 22.07, logic 8.37) against
+   31.0 uA, and ``frontend`` at tt gives +0.466, +0.391 and +0.307 fF at -50, 0
+   and +50 fF (DAC array extracted) against +0.447, +0.381 and +0.299 fF.
 
 Noise floor
 -----------

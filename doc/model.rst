@@ -12,10 +12,11 @@ Equations
 
 For phase k = 0, 1, 2 (Cp, Cp + Cref, Cp + Cx) the time from START to STOP is::
 
-   t_k   = t_d(S_k) + (C_k V_th - Q_k) / I + lag_k
-   S_k   = I(V_th) / C_k
-   lag_k = -Ron C_far,k^2 / C_k
-   Q_k   = Q_release,k + Q_start,k
+   t_k       = t_d(S_k) + (C_k V_th - Q_k - Q_leak,k) / I + lag_k
+   S_k       = I(V_th) / C_k
+   lag_k     = -Ron C_far,k^2 / C_k
+   Q_k       = Q_release,k + Q_start,k
+   Q_leak,k  = C_k V_th leak_k / I
 
 * t_d(S) is the comparator's delay from its own trip crossing to STOP at
   mid-rail, interpolated in log S between the characterised slopes. The model
@@ -30,6 +31,13 @@ For phase k = 0, 1, 2 (Cp, Cp + Cref, Cp + Cx) the time from START to STOP is::
 * Q_k holds the charge left on RAMP by the reset release and the step at
   START (the steering pairs' charge and the drive's delay), both read as
   charge on C_k.
+* leak_k is the switches' mean current into RAMP while RAMP runs from 0 V to
+  V_th in phase k: the ramp reset's leakage, the two deselected selects' and
+  the selected path's far reset. The ramp spends C_k / I seconds on each volt,
+  so the charge that leaks in is C_k V_th leak_k / I. It grows as 1/I against
+  the ramp's own charge, so low codes feel it most, and a leakage equal in
+  every phase still cancels in the ratio. Only its difference between phases
+  moves dC.
 
 dC comes from the three modelled times through ``capmeter.recover``, as
 (START, STOP) edges, so that the tester's arithmetic is the one used.
@@ -84,6 +92,10 @@ C_k                 phases.sp                   front end with START high, RAMP 
 Ron, C_far, Cref    switches.sp                 switches cell, RAMP held at 0.3 V, 1 V AC on the
                                                 selected far pin with its loads; Cref from the
                                                 cell's own capacitor element
+leak_k              switches.sp                 one switches cell with RST low set to each
+                                                phase's selects, RAMP swept from 0 V to V_th,
+                                                trapezoidal mean of the current into RAMP, as
+                                                the switches bench prints it
 Q_release, Q_start  injection.sp                front end, three phases with 300 ns ramps; RAMP
                                                 before and after the release, and the ramp's line
                                                 through 10 and 30 ns taken back to START
@@ -96,42 +108,44 @@ spectra, gm         noise.sp                    .noise of the array with its bia
 Terms at tt
 -----------
 
-From the ``model`` bench in the clean-clone CI run of commit 586b407 (tt,
-code 20, +50 fF). The model's parameters come from the block decks above;
-the transistor figures are the whole front end with the extracted DAC array and
-the other blocks as schematics.
+From ``signoff sim signoff/capmeter.toml model --corner tt --at
+cx_step=50f`` on the working tree with the select network of 2.2 um selects
+and far nets held at VREF during the ramps (tt, code 20, +50 fF). The model's
+parameters come from the block decks above; the transistor figures are the
+whole front end with the extracted DAC array and the other blocks as
+schematics.
 
 =============================  =========  =========  =========
 Figure                         Phase 0    Phase 1    Phase 2
 =============================  =========  =========  =========
-C_k (fF)                       1324.9     1824.5     1874.8
-S_k (V/us)                     0.756      0.549      0.534
-t_d(S_k) (ns)                  9.42       10.12      10.17
-Q_k on RAMP (mV)               -4.57      -3.29      -3.20
-Q_release, Q_start (fC)        -0.19,     -0.18,     -0.18,
-                               -5.87      -5.82      -5.81
-C_far (fF)                     115.7      615.4      665.7
-lag_k (ns)                     -0.004     -0.077     -0.087
-Model t_k (ns)                 412.24     562.43     577.52
-Transistors t_k (ns)           412.90     562.97     578.15
-Model less transistors (ns)    -0.67      -0.54      -0.63
-Noise per ramp (fF rms)        1.01       1.24       1.26
+C_k (fF)                       1269.6     1769.6     1819.8
+S_k (V/us)                     0.789      0.566      0.550
+t_d(S_k) (ns)                  30.18      31.38      31.48
+Q_k on RAMP (mV)               -4.22      -3.07      -2.98
+Q_release, Q_start (fC)        -0.17,     -0.17,     -0.17,
+                               -5.18      -5.26      -5.26
+leak_k (nA)                    0.017      0.017      0.017
+Leakage in t_k (ns)            -0.006     -0.009     -0.009
+C_far (fF)                     111.0      610.8      661.0
+lag_k (ns)                     -0.006     -0.122     -0.139
+Model t_k (ns)                 416.66     567.92     583.08
+Transistors t_k (ns)           417.10     567.92     583.17
+Model less transistors (ns)    -0.44      +0.01      -0.08
+Noise per ramp (fF rms)        1.00       1.23       1.25
 =============================  =========  =========  =========
 
-The common parameters are V_th = 299.78 mV, I_0 = 1.0010 uA with
-g = -0.02 nS, Ron = 369 Ohm on each select path and Cref = 499.77 fF. The
-model's dC is 50.209 fF against the transistors' 50.553 fF, so
-``agreement_ff`` is -0.34 fF. The row ``model_agreement`` holds it within
+The common parameters are V_th = 300.52 mV, I_0 = 1.0010 uA with
+g = -0.02 nS, Ron = 581 Ohm on each select path and Cref = 499.77 fF. The
+model's dC is 50.088 fF against the transistors' 50.535 fF, so
+``agreement_ff`` is -0.45 fF. The row ``model_agreement`` holds it within
 1.5 fF, and the project rows ``model_t0`` to ``model_t2`` hold each time within
-2 ns. The three times are 0.54 to 0.67 ns early together, which the ratio cancels.
-The 0.09 ns left between t2 - t1 of the model and of the transistors is what
-gives the 0.34 fF, and is not one of the modelled terms.
+2 ns. The 0.09 ns left between t2 - t1 of the model and of the transistors is
+what gives the 0.45 fF, and is not one of the modelled terms.
 
-The phase-1 noise terms are 0.29 fF reset, 0.85 fF DAC, 0.28 fF bias filter and
-0.80 fF comparator over a 75 MHz band, 1.24 fF in all, as the ``noise`` bench gives for phase 1
-(1.239 fF). The noise of dC from three ramps is 1.86 fF rms, 0.46 fF for
-an average of 16 measurements and 0.23 fF for 64. One run of the command at tt
-took 3.8 minutes of CPU, of which the front end is about 100 s.
+The phase-1 noise terms are 0.29 fF reset, 0.84 fF DAC, 0.28 fF bias filter and
+0.81 fF comparator, 1.23 fF in all. The noise of dC from three ramps is 1.83 fF
+rms, 0.46 fF for an average of 16 measurements and 0.23 fF for 64. The run took
+4.3 minutes of CPU, of which the front end is about 100 s.
 
 Comparator noise: transient check
 ---------------------------------
@@ -263,34 +277,50 @@ Sweep over step and code
 --at cx_step=50f``), then ``capmeter/model_sweep.py`` sweeps the step from -100
 to +100 fF in 25 fF steps and the code from 4 to 31. It writes
 ``build/model/sweep.csv`` and ``build/model/sweep_table.rst``. The error is the
-model's dC less the true Cx - Cref. The slopes reached are 0.10 to 1.17 V/us at
-tt, 0.08 to 0.90 at ss_cold and 0.13 to 1.46 at ff_hot, inside the characterised
+model's dC less the true Cx - Cref. The slopes reached are 0.11 to 1.22 V/us at
+tt, 0.08 to 0.96 at ss_cold and 0.13 to 1.48 at ff_hot, inside the characterised
 0.06 to 2.0 V/us.
 
-=======  ================  ==================  ================  ================  =======================  =============================
-Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
-=======  ================  ==================  ================  ================  =======================  =============================
-tt       -0.313            31, +100            +0.235            -0.249            1.14 to 1.29             1.73
-ss_cold  -0.137            4, -100             -0.021            -0.019            1.03 to 1.13             1.46
-ff_hot   -0.966            28, +100            +0.166            -0.838            1.19 to 1.43             2.01
-=======  ================  ==================  ================  ================  =======================  =============================
+=======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
+Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Leakage, worst (fF)  Leakage in t1, code 4 (ns)  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
+=======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
+tt       -0.353            31, +100            +0.211            -0.281            -0.0000              -0.220                      1.13 to 1.29             1.73
+ss_cold  -0.139            4, -100             -0.002            -0.018            -0.0000              -0.083                      1.03 to 1.13             1.45
+ff_hot   -0.857            28, +100            +0.214            -0.721            +0.0006              +9.480                      1.19 to 1.42             2.00
+=======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
 
-The sweep is ``make model-sweep`` on commit fccdc53. The noise of dC in this
-table is at step 0, and the noise per ramp is phase 1's over every code and
-step. The modelled error stays under 1 fF, inside the 4 fF limit and the
-1.5 fF stretch. It is largest at ff_hot, at code 28 and +100 fF. It holds
-only the terms above.
+The sweep is ``make model-sweep`` on the working tree with the select network
+of 2.2 um selects and far nets held at VREF (model, from block runs with the
+DAC array extracted). The noise of dC in this table is at step 0, and the noise
+per ramp is phase 1's over every code and step. The modelled error stays under
+1 fF, inside the 4 fF limit and the 1.5 fF stretch. It is largest at ff_hot, at
+code 28 and +100 fF. It holds only the terms above.
 In the sweep, Q_k of phase 2 is held at its value at +50 fF.
+
+The leakage column is the model's dC less the same model with leak_k at zero,
+and the next column is the leakage's share of t1 at code 4. At ff_hot the
+switches leak 1.12 nA out of RAMP in every phase, mostly through the ramp
+reset, which delays t1 by 9.5 ns at code 4 and 0.38 ns at code 20 while dC moves
+by under 0.001 fF. The block decks are nominal, so the three phases leak alike.
+Under mismatch only the difference between phases counts: ``switch_leak``
+holds the Cref phase less the Cx phase within 0.1 nA rms at ff_hot (0.047 nA
+rms in 10 draws), about 0.15 fF of dC at code 20, and five times that at
+code 4.
 
 Planted fault
 -------------
 
 ``tests/faults/select_gates_narrow.patch`` draws the three select paths' NMOS
 and PMOS a tenth as wide. On a patched copy of the tree the ``switches`` bench
-gave ``ron_ohm`` = 4747 Ohm at tt against the 2000 Ohm limit of ``switch_ron``,
-so the fault fails that row. In the model it moves Ron, and with it lag_1 from
--0.08 to about -0.98 ns (worked by hand from that Ron; the model bench was not
-run on the patched tree).
+gave ``ron_ohm`` = 16.8 kOhm at ss_cold against the 2000 Ohm limit of
+``switch_ron``, so the fault fails that row. The ``model`` bench at tt on the
+same copy gave Ron = 6414 Ohm on each path against 581 Ohm, lag_1 and lag_2 of
+-1.36 and -1.56 ns against -0.12 and -0.14 ns, and t_1 and t_2 7.9 and 10.5 ns
+before the transistors', so it missed ``model_agreement`` (-6.69 fF),
+``model_t1`` and ``model_t2`` as well. The transistors' dC moved by 0.18 fF
+only. The phase-capacitance deck, whose probe ramps at 1 V/us, read C_1 and C_2
+43 and 51 fF low on the patched copy, because the far plate trails that far
+behind, so the model does not hold for a select path that slow.
 
 Not run
 -------
