@@ -30,7 +30,8 @@ For phase k = 0, 1, 2 (Cp, Cp + Cref, Cp + Cx) the time from START to STOP is::
   its routing in phase 1, Cx and its routing in phase 2.
 * Q_k holds the charge left on RAMP by the reset release and the step at
   START (the steering pairs' charge and the drive's delay), both read as
-  charge on C_k.
+  charge on C_k. The sequencer releases RST on the START edge, so the deck
+  does too, and the release charge then falls inside Q_start.
 * leak_k is the switches' mean current into RAMP while RAMP runs from 0 V to
   V_th in phase k: the ramp reset's leakage, the two deselected selects' and
   the selected path's far reset. The ramp spends C_k / I seconds on each volt,
@@ -96,8 +97,9 @@ leak_k              switches.sp                 one switches cell with RST low s
                                                 phase's selects, RAMP swept from 0 V to V_th,
                                                 trapezoidal mean of the current into RAMP, as
                                                 the switches bench prints it
-Q_release, Q_start  injection.sp                front end, three phases with 300 ns ramps; RAMP
-                                                before and after the release, and the ramp's line
+Q_release, Q_start  injection.sp                front end, three phases with 300 ns ramps, RST
+                                                released with START; RAMP held and just before
+                                                START, and the ramp's line
                                                 through 10 and 30 ns taken back to START
 spectra, gm         noise.sp                    .noise of the array with its bias filter, of VBP,
                                                 and of the comparator at its trip point, output

@@ -25,10 +25,11 @@ rref ref 0 {rext}
 
 * PHASE SIGNALS (PWL through kit buffers)
 * Each START window ends before RAMP reaches the threshold, so the comparator never trips.
+* RST falls with START, as the sequencer releases it.
 vrst rst_src 0 dc {vdd} pwl(0 {vdd}
-+ {p0+4*tclk} {vdd} {p0+4*tclk+trise} 0 {p0+5*tclk+twin} 0 {p0+5*tclk+twin+trise} {vdd}
-+ {p1+4*tclk} {vdd} {p1+4*tclk+trise} 0 {p1+5*tclk+twin} 0 {p1+5*tclk+twin+trise} {vdd}
-+ {p2+4*tclk} {vdd} {p2+4*tclk+trise} 0 {p2+5*tclk+twin} 0 {p2+5*tclk+twin+trise} {vdd})
++ {p0+5*tclk} {vdd} {p0+5*tclk+trise} 0 {p0+5*tclk+twin} 0 {p0+5*tclk+twin+trise} {vdd}
++ {p1+5*tclk} {vdd} {p1+5*tclk+trise} 0 {p1+5*tclk+twin} 0 {p1+5*tclk+twin+trise} {vdd}
++ {p2+5*tclk} {vdd} {p2+5*tclk+trise} 0 {p2+5*tclk+twin} 0 {p2+5*tclk+twin+trise} {vdd})
 vstart start_src 0 dc 0 pwl(0 0
 + {p0+5*tclk} 0 {p0+5*tclk+trise} {vdd} {p0+5*tclk+twin} {vdd} {p0+5*tclk+twin+trise} 0
 + {p1+5*tclk} 0 {p1+5*tclk+trise} {vdd} {p1+5*tclk+twin} {vdd} {p1+5*tclk+twin+trise} 0
