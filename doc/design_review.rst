@@ -207,6 +207,43 @@ findings changed the benches and the sign-off configuration.
      - Each comparator copy is biased by its own bias cell with R_ext.
      - ``cmpdelay`` (``cmp_delay_change``, ``cmp_tail_margin``,
        ``cmp_current``)
+   * - R21
+     - The select network's off-leakage set dC under mismatch. At ff_hot, 1.08 V
+       and +50 fF, five draws spread by 1.43 fF rms (mean + 3 sigma 4.6 fF), and
+       no CI row ran mismatch at that crossing. Each deselected 3.3/0.13 um select
+       leaked about 2 nA at VGS = 0, differently in each draw, and RAMP floated
+       for a guard cycle before START.
+     - serious
+     - Deselected far nets are held at VREF through a level node while RST is
+       low, so each off select sees a negative VGS as RAMP rises; the selects are
+       narrowed to 2.2 um and the far resets to 0.3 um; the sequencer holds RST
+       until the edge that raises START, so RAMP never floats. The model takes
+       each phase's leakage from the switches bench as a charge. 30 draws at tt
+       and at ff_hot with 1.08 V run outside CI.
+     - ``switches`` (``switch_leak``, the per-path off currents printed);
+       ``frontend`` (``dc_error_mismatch_low_supply``); ``make mismatch``
+   * - R22
+     - The drawn array coupled its bit lines unequally to VBP and VBPC (per-bit
+       D less DB differences up to -2.07 fF and +2.91 fF), so each START kicked
+       the filtered bias and the extracted array read 0.38 fF above the
+       schematic one at tt, +50 fF.
+     - serious
+     - The array is redrawn with each bit's D and DB straps mirrored about the
+       steering pair's axis, the bias shapes symmetric about it, and the bit
+       tracks shielded from the bias buses by a VDD plane. A script reads the
+       per-bit coupling differences from the extraction, and a front-end figure
+       holds VBP's step at each START.
+     - ``coupling`` (``bitline_coupling``); ``frontend`` (``vbp_kick``);
+       ``model`` (``model_agreement``, ``model_t0`` to ``model_t2``)
+   * - R23
+     - The datasheet's mismatch sigma was taken over ten values that were five
+       draws, because the seeds repeat at each step.
+     - serious
+     - Statistics are taken over independent draws, one value a draw. The
+       datasheet's sigma and its one-point calibration come from the 30-draw
+       runs and name them.
+     - ``make mismatch``; ``make datasheet``; tests/test_mismatch.py,
+       tests/test_datasheet.py
    * - R24
      - The supply row counted the analog blocks alone. The sequencer's 35
        flip-flops at 10 MHz, on the routed netlist with its SPEF and the typical
@@ -221,6 +258,29 @@ findings changed the benches and the sign-off configuration.
        (R28).
      - ``supply`` (``supply_current``; ``analog_ua`` and ``logic_ua`` printed
        beside it)
+   * - R25
+     - The documents claimed more than was run: the model sweep had no leakage
+       term, the datasheet put the MEMS routing on RAMP, the narrow-select fault
+       was said to move the model, the README misplaced the fill units, and
+       several decks decoupled VREF across the ideal source.
+     - minor
+     - The model gains the leakage term and its sweep shows it over codes 4 to
+       31; the pin table puts the MEMS routing on CX and the matched routing on
+       REFTOP and DUMTOP; the fault's comment gives the model bench's figures on
+       a patched copy; every deck decouples VREF at the pin, after its 1 kOhm
+       source.
+     - ``model`` and ``make model-sweep``; ``make datasheet``; the
+       ``select_gates_narrow`` fault
+   * - R27
+     - A unit source at gm/ID 5 needs four to five times the gate area, which
+       adds 11 to 14 pF on VBP and would stretch the filter's tau, and so the
+       bias start-up, past 50 us at ss_cold.
+     - serious
+     - The filter resistor comes down to 140 kOhm (five rhigh squares of
+       8 um) and the filter capacitor to 6 pF, since the units' own gates now
+       carry most of VBP's capacitance.
+     - ``startup`` (``bias_startup``, ``bias_current``); ``biasstep``
+       (``bias_overshoot_ref``, ``bias_overshoot_cascode``)
    * - R28
      - A band-limited first stage delays the ramp by tau before the decision
        stage moves, so a decision time from the input crossing can't hold 10 ns
@@ -277,8 +337,8 @@ Far-net balance under mismatch
 
 Stability
    The design has no feedback amplifier. The only loop is the bias's cascoded
-   diode (XM1, XM2 and XM3 on REF). The ``biasstep`` bench draws a 2% current
-   step from REF at the operating point and measures how far REF and the
-   cascode node overshoot their settled excursion. Both settle monotonically at
-   every corner, with 0% overshoot (rows ``bias_overshoot_ref`` and
-   ``bias_overshoot_cascode``, limit 5%).
+   diode (the nine-segment main device and its cascode XMC on REF). The
+   ``biasstep`` bench draws a 2% current step from REF at the operating point
+   and measures how far REF and the cascode node overshoot their settled
+   excursion. Both settle monotonically at every corner, with 0% overshoot (rows
+   ``bias_overshoot_ref`` and ``bias_overshoot_cascode``, limit 5%).
