@@ -17,8 +17,15 @@ VOUT out 0 0.15
 * steering gate on, gives VDsat. Extracted devices are renumbered, so no @ probe can reach
 * the array's own devices; its node voltages stay readable.
 .subckt dac_unit_replica VDD VBP VBPC OUT
-XS1 mid VBP VDD VDD sg13_lv_pmos w=0.6u l=10u
-XS2 casc VBP mid VDD sg13_lv_pmos w=0.6u l=10u
+XS1 s1 VBP VDD VDD sg13_lv_pmos w=0.6u l=10u
+XS2 s2 VBP s1 VDD sg13_lv_pmos w=0.6u l=10u
+XS3 s3 VBP s2 VDD sg13_lv_pmos w=0.6u l=10u
+XS4 s4 VBP s3 VDD sg13_lv_pmos w=0.6u l=10u
+XS5 s5 VBP s4 VDD sg13_lv_pmos w=0.6u l=10u
+XS6 s6 VBP s5 VDD sg13_lv_pmos w=0.6u l=10u
+XS7 s7 VBP s6 VDD sg13_lv_pmos w=0.6u l=10u
+XS8 s8 VBP s7 VDD sg13_lv_pmos w=0.6u l=10u
+XS9 casc VBP s8 VDD sg13_lv_pmos w=0.6u l=10u
 XC steer VBPC casc VDD sg13_lv_pmos w=0.6u l=1u
 XO OUT 0 steer VDD sg13_lv_pmos w=1u l=0.2u
 .ends dac_unit_replica
@@ -37,8 +44,8 @@ VDB1 db1 0 {vdd}
 VDB0 db0 0 {vdd}
 
 .control
-save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.mid) v(xdut.xb0u0.steer)
-+ @n.xreplica.xs2.nsg13_lv_pmos[vdss] @n.xreplica.xc.nsg13_lv_pmos[vdss]
+save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.s8) v(xdut.xb0u0.steer)
++ @n.xreplica.xs9.nsg13_lv_pmos[vdss] @n.xreplica.xc.nsg13_lv_pmos[vdss]
 
 * CODE SWEEP
 let code = 0
@@ -67,8 +74,8 @@ end
 
 * HEADROOM AT FULL SCALE
 * Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on, against the
-* replica's VDsat. The lower source segment stands for the whole 20 um source, because the
-* two segments share the gate and the drain end sets saturation.
+* replica's VDsat. The drain-end source segment stands for the whole 90 um source, because
+* the segments share the gate and the drain end sets saturation.
 alter vout dc = 0.35
 alter vd4 dc = supply
 alter vd3 dc = supply
@@ -81,7 +88,7 @@ alter vdb2 dc = 0
 alter vdb1 dc = 0
 alter vdb0 dc = 0
 op
-let src_margin_mv = (v(xdut.xb0u0.mid) - v(xdut.xb0u0.casc) - abs(@n.xreplica.xs2.nsg13_lv_pmos[vdss]))*1e3
+let src_margin_mv = (v(xdut.xb0u0.s8) - v(xdut.xb0u0.casc) - abs(@n.xreplica.xs9.nsg13_lv_pmos[vdss]))*1e3
 let casc_margin_mv = (v(xdut.xb0u0.casc) - v(xdut.xb0u0.steer) - abs(@n.xreplica.xc.nsg13_lv_pmos[vdss]))*1e3
 let sink_margin_mv = (v(vbpc) - @n.xbias.xn2.nsg13_lv_nmos[vdss])*1e3
 let vbpcmp_ua = abs(@n.xbias.xpb.nsg13_lv_pmos[ids])*1e6

@@ -1,6 +1,15 @@
 .subckt dac_unit VDD VSS VBP VBPC D DB OUT
-XS1 mid VBP VDD VDD sg13_lv_pmos w=0.6u l=10u    ; upper half of a 20 um source, W at the matching floor
-XS2 casc VBP mid VDD sg13_lv_pmos w=0.6u l=10u   ; lower half, Vov about 0.18 V at 50 nA
+* Nine 10 um segments in series act as one 90 um source: gm/ID about 5 at 50 nA for a
+* smaller thermal and filter noise, and 54 um2 of gate for the flicker part.
+XS1 s1 VBP VDD VDD sg13_lv_pmos w=0.6u l=10u     ; W at the matching floor
+XS2 s2 VBP s1 VDD sg13_lv_pmos w=0.6u l=10u
+XS3 s3 VBP s2 VDD sg13_lv_pmos w=0.6u l=10u
+XS4 s4 VBP s3 VDD sg13_lv_pmos w=0.6u l=10u
+XS5 s5 VBP s4 VDD sg13_lv_pmos w=0.6u l=10u
+XS6 s6 VBP s5 VDD sg13_lv_pmos w=0.6u l=10u
+XS7 s7 VBP s6 VDD sg13_lv_pmos w=0.6u l=10u
+XS8 s8 VBP s7 VDD sg13_lv_pmos w=0.6u l=10u
+XS9 casc VBP s8 VDD sg13_lv_pmos w=0.6u l=10u    ; drain end, its VDsat sets the source margin
 XC steer VBPC casc VDD sg13_lv_pmos w=0.6u l=1u  ; cascode in weak inversion, VDsat about 0.11 V
 XO OUT DB steer VDD sg13_lv_pmos w=1u l=0.2u     ; wide and short for a low VSG at the steering node
 XD VSS D steer VDD sg13_lv_pmos w=1u l=0.2u      ; equal to XO so the steering node holds when the bit flips
