@@ -12,7 +12,7 @@ from gmid import Table
 UNIT_CURRENT = 50e-9
 REFERENCE_CURRENT = 2e-6
 SEGMENT_LENGTH = 10e-6          # longest PCell length
-SEGMENTS = 2
+SEGMENTS = 9                    # series segments, 90 um in all, for gm/ID near 5
 MIN_WIDTH = 0.6e-6              # unit matching floor
 CASCODE_LENGTH = 1e-6
 SWITCH_LENGTH = 0.2e-6
@@ -26,9 +26,9 @@ def width_for(table, length, current, gmid):
 
 
 # UNIT SOURCE
-# Two 10 um segments in series act as one 20 um device, so the current
-# density per um of width is about half that of a single segment.
-gmids = np.linspace(6, 20, 141)
+# Nine 10 um segments in series act as one 90 um device, so the current
+# density per um of width is about a ninth of a single segment's.
+gmids = np.linspace(3, 20, 171)
 density = np.array([pmos.at_gmid(SEGMENT_LENGTH, g)["id_per_um"] / SEGMENTS for g in gmids])
 source_width = MIN_WIDTH
 source_gmid = float(np.interp(UNIT_CURRENT / (source_width * 1e6), density[::-1], gmids[::-1]))
