@@ -5,6 +5,11 @@ Bias loop step response: a small current step at REF, array at code 20
 .param rext=338k
 .param istep=40n
 
+* NODE SHUNT
+* At ss_cold the dummies' inner nodes sit on off devices alone, and without a path of their
+* own the transient's Newton steps stall there. 1 TOhm to ground at every node takes a few pA.
+.option rshunt=1e12
+
 VSUP vdd 0 {vdd}
 RREF ref 0 {rext}
 xbias vdd 0 ref vbp vbpc vbpcmp bias

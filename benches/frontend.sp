@@ -93,7 +93,7 @@ shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs 
 * XSPICE devices make ngspice cut trtol to 1. It is set back to ngspice's default of 7,
 * as in the benches without them, which saves about a sixth of the run's time.
 set xtrtol=7
-save v(ramp) v(start) v(stop) i(vdd) v(done) v(err)
+save v(ramp) v(start) v(stop) i(vdd) v(done) v(err) v(xdut.vbp)
 tran 0.5n $&tstop_cs
 
 * EDGES
@@ -108,6 +108,49 @@ meas tran stop_at_start0 find v(stop) at=$&start_rise0
 meas tran stop_at_start1 find v(stop) at=$&start_rise1
 meas tran stop_at_start2 find v(stop) at=$&start_rise2
 meas tran ramp_peak max v(ramp)
+
+* VBP'S STEP AT EACH START
+* D and DB swing at START, and any difference in their coupling to VBP kicks the filtered
+* bias once a phase. Each step is VBP's largest excursion within 300 ns of START from its
+* level 5 ns before START, the worst of the three phases.
+let vbp_step_uv = 0
+let before = start_rise0 - 5e-9
+let after = start_rise0 + 300e-9
+meas tran vbp_before0 find v(xdut.vbp) at=$&before
+meas tran vbp_high0 max v(xdut.vbp) from=$&start_rise0 to=$&after
+meas tran vbp_low0 min v(xdut.vbp) from=$&start_rise0 to=$&after
+let excursion = abs(vbp_high0 - vbp_before0)*1e6
+if abs(vbp_low0 - vbp_before0)*1e6 gt excursion
+  let excursion = abs(vbp_low0 - vbp_before0)*1e6
+end
+if excursion gt vbp_step_uv
+  let vbp_step_uv = excursion
+end
+let before = start_rise1 - 5e-9
+let after = start_rise1 + 300e-9
+meas tran vbp_before1 find v(xdut.vbp) at=$&before
+meas tran vbp_high1 max v(xdut.vbp) from=$&start_rise1 to=$&after
+meas tran vbp_low1 min v(xdut.vbp) from=$&start_rise1 to=$&after
+let excursion = abs(vbp_high1 - vbp_before1)*1e6
+if abs(vbp_low1 - vbp_before1)*1e6 gt excursion
+  let excursion = abs(vbp_low1 - vbp_before1)*1e6
+end
+if excursion gt vbp_step_uv
+  let vbp_step_uv = excursion
+end
+let before = start_rise2 - 5e-9
+let after = start_rise2 + 300e-9
+meas tran vbp_before2 find v(xdut.vbp) at=$&before
+meas tran vbp_high2 max v(xdut.vbp) from=$&start_rise2 to=$&after
+meas tran vbp_low2 min v(xdut.vbp) from=$&start_rise2 to=$&after
+let excursion = abs(vbp_high2 - vbp_before2)*1e6
+if abs(vbp_low2 - vbp_before2)*1e6 gt excursion
+  let excursion = abs(vbp_low2 - vbp_before2)*1e6
+end
+if excursion gt vbp_step_uv
+  let vbp_step_uv = excursion
+end
+print vbp_step_uv
 
 * START to STOP of each phase, as the tester times it. meas prints seven digits, so
 * the intervals are measured here rather than taken from edges 100 us into a run.

@@ -41,6 +41,48 @@ ngspice pitfalls in the DAC benches
    the figure's own name gave two values for one figure. The benches use ``gt``
    and give measures their own names.
 
+Unit source in stronger inversion
+   The two-segment source (0.6 x 20 um) ran at gm/ID 9.6, which set the DAC's
+   thermal term and the bias filter's term of the noise per ramp. Nine 10 um
+   segments in series (0.6 x 90 um, 54 um2 of gate) bring it to gm/ID 4.7
+   (``sizing/dac_unit.py``). R_ext stays at 338 kOhm, so the higher VSG (747 mV
+   in the tables) lowers I_REF to 1.34 uA, and the main device carries 27 unit
+   widths instead of 40, with nine segments as in the unit.
+
+VBPC diode for the nine-segment source
+   The source's larger VDsat needs VBPC lower. A 4 x 10 um diode at 0.77 um
+   width left the source 69 mV beyond VDsat at tt and 17 mV at ss_cold, with the
+   cascode at 194 and 165 mV. At 0.3 um the tt figures were 262 and 0 mV. At
+   0.5 um the source and cascode margins are 162 and 100 mV at tt, 81 and
+   100 mV at ss_cold and 249 and 89 mV at ff_hot (``dac``, runs
+   build/work/bias/dac2_tt, dac2_ss_cold and dac2_ff_hot, schematic array).
+
+DAC bench stalled at ss_cold
+   With the nine-segment units, each of the 32 operating points of the code loop
+   failed Newton's first try and fell back to dynamic gmin stepping, about 30 s
+   a point at ss_cold, so one run took over 14 minutes. A DC sweep over the
+   codes with full-swing bit steps still fell back at every point, and with a
+   1 TOhm shunt on every node it took 100 s. The bench now runs one DC sweep of
+   a code source
+   whose bits move linearly between codes, half a code a step, with the 1 TOhm
+   shunt. That converges with one gmin stepping at the first point and takes
+   13, 14 and 54 s at tt, ss_cold and ff_hot. The shunt moves the code-20
+   current by 0.06 nA in 771 nA at ss_cold.
+
+Bias start-up with the larger units
+   The units' gates put about 14 pF on VBP (tables' estimate, ``sizing/bias.py``),
+   so the filter capacitor comes down to 6 pF (50 x 10 um) and the rhigh to
+   five squares of 8 um, 140 kOhm at tt and 205 kOhm at ss_cold. ``settle_us`` is
+   27.4, 33.5 and 22.5 us at tt, ss_cold and ff_hot, and the array's code-20
+   current 994, 771 and 1214 nA (``startup``, schematic array).
+
+Bias step response stalled at ss_cold
+   The ``biasstep`` transient ran over 14 minutes at ss_cold without finishing,
+   where the ring dummies' inner nodes sit on off devices alone. The bench now
+   has the same 1 TOhm node shunt as the front end. It takes 206, 225 and 210 s
+   at tt, ss_cold and ff_hot, and REF and the cascode node overshoot by 0% and
+   at most 1.03% (ss_cold).
+
 Comparator
 ----------
 
