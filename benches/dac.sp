@@ -32,66 +32,49 @@ XO OUT 0 steer VDD sg13_lv_pmos w=1u l=0.2u
 xreplica vdd vbp vbpc outr dac_unit_replica
 VOUTR outr 0 0.35
 
-VD4 d4 0 0
-VD3 d3 0 0
-VD2 d2 0 0
-VD1 d1 0 0
-VD0 d0 0 0
-VDB4 db4 0 {vdd}
-VDB3 db3 0 {vdd}
-VDB2 db2 0 {vdd}
-VDB1 db1 0 {vdd}
-VDB0 db0 0 {vdd}
+* NODE SHUNT AND CODE SOURCES
+* One DC sweep steps the code, so each point starts from the last one's solution. The bits
+* move linearly between codes, half a code a step, and 1 TOhm from every node to ground
+* (a few pA in all) lets Newton converge at ss_cold; with full-swing bit steps and no shunt
+* every point falls back to gmin stepping there. The integer points are the codes.
+.option rshunt=1e12
+.func bitof(n, w) = {floor(n/w) - 2*floor(n/(2*w))}
+.func level(c, w) = {(1 - (c - floor(c)))*bitof(floor(c), w) + (c - floor(c))*bitof(floor(c) + 1, w)}
+VCODE code 0 0
+BD4 d4 0 V = {vdd}*level(v(code), 16)
+BD3 d3 0 V = {vdd}*level(v(code), 8)
+BD2 d2 0 V = {vdd}*level(v(code), 4)
+BD1 d1 0 V = {vdd}*level(v(code), 2)
+BD0 d0 0 V = {vdd}*level(v(code), 1)
+BDB4 db4 0 V = {vdd} - v(d4)
+BDB3 db3 0 V = {vdd} - v(d3)
+BDB2 db2 0 V = {vdd} - v(d2)
+BDB1 db1 0 V = {vdd} - v(d1)
+BDB0 db0 0 V = {vdd} - v(d0)
 
 .control
 save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.s8) v(xdut.xb0u0.steer)
 + @n.xreplica.xs9.nsg13_lv_pmos[vdss] @n.xreplica.xc.nsg13_lv_pmos[vdss]
 
-* CODE SWEEP
+* CODE SWEEP AT OUT = 0.15 V, THEN AT 0.35 V
+dc vcode 0 31 0.5 vout 0.15 0.35 0.2
+let iout_na = i(vout)*1e9
 let code = 0
 while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter vd4 dc = b4*supply
-  alter vd3 dc = b3*supply
-  alter vd2 dc = b2*supply
-  alter vd1 dc = b1*supply
-  alter vd0 dc = b0*supply
-  alter vdb4 dc = (1-b4)*supply
-  alter vdb3 dc = (1-b3)*supply
-  alter vdb2 dc = (1-b2)*supply
-  alter vdb1 dc = (1-b1)*supply
-  alter vdb0 dc = (1-b0)*supply
-  op
-  let code_na = i(vout)*1e9
+  let code_na = iout_na[2*code]
   echo "dac_code$&code = $&code_na"
-  destroy
   let code = code + 1
 end
 
 * HEADROOM AT FULL SCALE
-* Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on, against the
-* replica's VDsat. The drain-end source segment stands for the whole 90 um source, because
-* the segments share the gate and the drain end sets saturation.
-alter vout dc = 0.35
-alter vd4 dc = supply
-alter vd3 dc = supply
-alter vd2 dc = supply
-alter vd1 dc = supply
-alter vd0 dc = supply
-alter vdb4 dc = 0
-alter vdb3 dc = 0
-alter vdb2 dc = 0
-alter vdb1 dc = 0
-alter vdb0 dc = 0
-op
-let src_margin_mv = (v(xdut.xb0u0.s8) - v(xdut.xb0u0.casc) - abs(@n.xreplica.xs9.nsg13_lv_pmos[vdss]))*1e3
-let casc_margin_mv = (v(xdut.xb0u0.casc) - v(xdut.xb0u0.steer) - abs(@n.xreplica.xc.nsg13_lv_pmos[vdss]))*1e3
-let sink_margin_mv = (v(vbpc) - @n.xbias.xn2.nsg13_lv_nmos[vdss])*1e3
-let vbpcmp_ua = abs(@n.xbias.xpb.nsg13_lv_pmos[ids])*1e6
+* Both margins are taken at a bit-0 unit with OUT at 0.35 V and every bit on (the sweep's
+* last point), against the replica's VDsat. The drain-end source segment stands for the
+* whole 90 um source, because the segments share the gate and the drain end sets saturation.
+let last = length(iout_na) - 1
+let src_margin_mv = (v(xdut.xb0u0.s8)[last] - v(xdut.xb0u0.casc)[last] - abs(@n.xreplica.xs9.nsg13_lv_pmos[vdss][last]))*1e3
+let casc_margin_mv = (v(xdut.xb0u0.casc)[last] - v(xdut.xb0u0.steer)[last] - abs(@n.xreplica.xc.nsg13_lv_pmos[vdss][last]))*1e3
+let sink_margin_mv = (v(vbpc)[last] - @n.xbias.xn2.nsg13_lv_nmos[vdss][last])*1e3
+let vbpcmp_ua = abs(@n.xbias.xpb.nsg13_lv_pmos[ids][last])*1e6
 print src_margin_mv casc_margin_mv sink_margin_mv vbpcmp_ua
 .endc
 
