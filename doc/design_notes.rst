@@ -560,3 +560,78 @@ All terms are in fF rms. The 0.7 fF stretch is reachable only with every
 term near its floor. The DAC and filter terms are taken up with the DAC array
 later, together with its headroom and the filter resistor. The comparator term
 at other currents is 0.56, 0.40 and 0.32 fF for a 5, 10 and 15 uA tail.
+
+Drawn DAC array, nine-segment unit
+----------------------------------
+
+Figures in this section come from the extracted array. DRC, LVS, the coupling
+and the nominal DNL and INL are from ``signoff run signoff/dac_array.toml`` on
+commit f7954bc (build/work/layout/run2), the rest from ``signoff sim`` runs in
+build/work/layout.
+
+Layout still of the two-segment unit
+   With the unit source at nine 10 um segments in series, LVS found 291
+   transistors in the layout against 746 in the schematic. The unit is now three
+   strips of three segments, 4.4 x 35.6 um. The left strip runs down from VDD, a
+   Metal1 jumper joins its foot to the right strip's, an active bridge joins the
+   right strip's top to the middle one, and the middle strip comes down through
+   the cascode into the steering pair on its axis. The source gates are three poly
+   rows across the strips, joined by a spine on each side. The floorplan and the
+   dummy ring are unchanged, and the array is 71.2 x 180.5 um (12848 um2) against
+   66.2 x 75.5 um. The dummies are drawn as the units, with every gate on VDD, so
+   they still match ``dac_unit`` in LVS.
+
+Bit lines coupled unequally to the bias lines
+   In the former drawing C(D_k, VBP) - C(DB_k, VBP) was -0.50, -0.34, -1.72,
+   -1.35 and -2.07 fF for bits 0 to 4, and the VBPC differences reached +2.91 fF.
+   The DB straps passed between the VBP gates and DB2 ran on the track beside the
+   VBP bus, so each START and STOP would kick the filtered bias. Now every shape
+   on VBP and VBPC is symmetric about the steering pair's axis (the gate rows with
+   both spines, the cascode contacted on both sides of the middle strip, straight
+   buses on Metal2), and the D and DB straps are mirror images across it. The bit
+   lines leave through holes in a VDD plane on Metal3 and run above it, with the
+   straps on Metal5 and the tracks on Metal4. ``capmeter/coupling.py`` (bench
+   ``coupling``, row ``bitline_coupling``) gives:
+
+   ===  =========  =========  ==========  ==========
+   Bit  D - VBP    DB - VBP   D - VBPC    DB - VBPC
+   ===  =========  =========  ==========  ==========
+   0    0.0110     0.0110     0.0636      0.0636
+   1    0.0219     0.0219     0.1272      0.1272
+   2    0.0376     0.0376     0.2543      0.2543
+   3    0.0783     0.0783     0.5087      0.5087
+   4    0.1480     0.1464     1.0174      1.0174
+   ===  =========  =========  ==========  ==========
+
+   All values are in fF. The worst difference is 0.0016 fF (bit 4, VBP) against
+   0.05 fF. It comes from the D4 riser, the bit riser nearest the array: with all
+   bit risers 8 um further left every difference printed as 0.0000. We keep them
+   where they are, since the residual is a thirtieth of the limit.
+
+VDD plane too wide for the slit rule
+   The first plane was one sheet with holes at the bit vias, and DRC failed it
+   on Slt.c.M3 (Metal3 more than 30 um wide needs slits). Two 0.6 um breaks now
+   cross each row, 3.4 and 28.4 um above the steering pair. Magic couples shapes
+   up to 8 um apart, so the bit tracks were pulled into an 8 um band more than
+   8 um from either break. The only bit-line shapes near a break are a unit's two
+   straps, and they cross the lower one over that unit's symmetric gates. The
+   plane stays whole over the bit risers, which joins its parts to the VDD rails.
+
+Heavier bit lines and OUT
+   The plane raises the wiring capacitance of the bit lines, which run over it,
+   to 9 to 70 fF (5 to 29 fF before), and of OUT, which runs under it, to 47 fF
+   (22 fF before). The drive still makes before it breaks: ``switches`` at ff_hot
+   with the extracted array gives 123.5 ps of overlap at START and 39.8 ps at STOP
+   (build/work/layout/switches_ff), against 86 and 25 ps with the former drawing
+   in the CI run of 4c49dc3.
+
+Linearity before the bias is resized
+   The bias cell is not yet sized for the nine-segment unit, so the LSB is only
+   11.1, 8.6 and 13.8 nA at tt, ss_cold and ff_hot, and the margins of the
+   ``dac`` bench mean little until it is. With nominal devices the DNL is
+   4.7e-4, 8.1e-5 and 6.4e-5 LSB and the INL 4.1e-4, 8.1e-5 and 9.2e-5 LSB at tt,
+   ss_cold and ff_hot. Under mismatch the 20 fixed-seed samples at tt of
+   ``signoff sim signoff/capmeter.toml dac --corner tt`` (build/work/layout/dac_tt)
+   give a worst DNL of 0.049 LSB and a worst INL of 0.026 LSB. The bench reads
+   the bit-0 unit's s8, casc and steer nodes on the extracted cell, since the
+   layout's nets keep the schematic's names where LVS matches them one to one.
