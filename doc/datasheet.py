@@ -589,7 +589,7 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add("Layout")
     add("------")
     add("")
-    add("The DAC array is drawn (66.2 x 75.5 um, a 13 x 5 grid of units in a ring of dummies, bit 0 at the")
+    add("The DAC array is drawn (71.2 x 180.5 um, a 13 x 5 grid of units in a ring of dummies, bit 0 at the")
     add("centre). DRC is clean and LVS matches, and the extracted array is simulated in every bench that holds")
     add("it. The other blocks are not drawn yet.")
     add("")

@@ -32,7 +32,7 @@ The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage ca
 | Cell | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | wide-swing PMOS cascode mirror set by R_ext at REF (2 uA at tt with 338 kOhm); 12 pF MOS capacitor and 280 kOhm rhigh filter on VBP, referred to VDD; VBPC from a diode fed by an uncascoded copy of REF; VBPCMP diode for the comparator |
-| dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: two 0.6 x 10 um PMOS sources in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
+| dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: nine 0.6 x 10 um PMOS source segments in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
 | dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break into the drawn bit lines; a stop latch holds every bit dumped from the first STOP until START falls |
 | switches | cells/switches.spice | transmission gates (3.3 um NMOS, 5.7 um PMOS for charge cancellation), far-side resets, local gates, Cref 18.2 x 18.2 um cap_cmim |
 | comparator | cells/comparator.spice | band-limited first stage: PMOS pair 34/0.5 um on a 10 uA tail, NMOS diode loads, 0.5 uA bleeds and a 17 x 17 um cap_cmim across out1 and out1b (gain 2, tau 16 ns at tt); decision stage of 0.6 x load-current copies meeting at out2, with a 2.5 x 2.5 um cap_cmim there; four inverters to STOP (1 pF pin) and STOPI |
@@ -147,7 +147,7 @@ Open items, and every part of the specification not yet built, are listed in `si
 ![DAC array](doc/dac_array.png)
 
 The array is drawn by `layout/dac_array.py` (gdstk, devices drawn on the kit's layers) into build/gds/dac_array.gds, which is never committed; `layout/plot_dac_array.py` draws the picture above.
-Each unit is two strips, 4.2 x 14.6 um: one 10 um source segment in each strip, joined at the top, with the cascode and the steering pair below.
+Each unit is three strips, 4.4 x 35.6 um, with three 10 um source segments in each. The middle strip lies on the steering pair's axis and ends in the cascode and the pair.
 The units sit on a 13 x 5 grid, a 3 x 11 core inside a complete ring of dummy units whose gates are tied to VDD.
 Each bit's units are placed common-centroid about the array's centre, with bit 0 at the centre:
 
@@ -159,16 +159,17 @@ D 4 3 4 2 4 3 4 2 4 3 4 D
 D D D D D D D D D D D D D
 ```
 
-VBP and VBPC run on straight Metal2 buses across every unit of a row, OUT on Metal3 beside the steering pairs, and each bit's D and DB tracks on Metal3 drop a via only at that bit's units.
-`signoff run signoff/dac_array.toml` (kind analog) in the same CI run gives:
+VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each bit's D and DB tracks run on Metal4 above a VDD plane on Metal3 and reach that bit's units on mirrored Metal5 straps, so that both lines of a bit couple alike to the bias lines.
+`signoff run signoff/dac_array.toml` (kind analog) on commit f7954bc gives:
 
 | Item | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
-| LVS, Magic and netgen | match, 325 devices and 15 ports |
-| area | 4997 um2, 66.2 x 75.5 um |
-| wiring capacitance (extracted, capacitance only) | 328 fF in all; OUT 22 fF, VBP 135 fF, bit lines 5 to 29 fF |
-| dnl on the extracted array, nominal devices | 0.0002 LSB |
+| LVS, Magic and netgen | match, 780 devices and 15 ports |
+| area | 12848 um2, 71.2 x 180.5 um |
+| wiring capacitance (extracted, capacitance only) | 965 fF in all; OUT 47 fF, VBP 474 fF, bit lines 9 to 70 fF |
+| bit-line coupling, worst \|C(D_k, X) - C(DB_k, X)\| for X = VBP, VBPC | 0.0016 fF (at most 0.05) |
+| dnl on the extracted array, nominal devices | 0.0005 LSB (bias cell not yet sized for the nine-segment unit) |
 | planted fault `dac_out_via_missing` (one bit-3 unit's Via1 to OUT left out) | caught by lvs |
 
 ## Sign-off
