@@ -111,11 +111,13 @@ meas tran ramp_peak max v(ramp)
 
 * VBP'S STEP AT EACH START
 * D and DB swing at START, and any difference in their coupling to VBP kicks the filtered
-* bias once a phase. Each step is VBP's largest excursion within 300 ns of START from its
-* level 5 ns before START, the worst of the three phases.
+* bias once a phase. Each step is VBP's largest excursion within 20 ns of START from its
+* level 5 ns before START, the worst of the three phases. The window ends before RAMP has
+* risen far, because RAMP couples to VBPC and through it to VBP by a voltage that follows
+* RAMP alone in every phase.
 let vbp_step_uv = 0
 let before = start_rise0 - 5e-9
-let after = start_rise0 + 300e-9
+let after = start_rise0 + 20e-9
 meas tran vbp_before0 find v(xdut.vbp) at=$&before
 meas tran vbp_high0 max v(xdut.vbp) from=$&start_rise0 to=$&after
 meas tran vbp_low0 min v(xdut.vbp) from=$&start_rise0 to=$&after
@@ -127,7 +129,7 @@ if excursion gt vbp_step_uv
   let vbp_step_uv = excursion
 end
 let before = start_rise1 - 5e-9
-let after = start_rise1 + 300e-9
+let after = start_rise1 + 20e-9
 meas tran vbp_before1 find v(xdut.vbp) at=$&before
 meas tran vbp_high1 max v(xdut.vbp) from=$&start_rise1 to=$&after
 meas tran vbp_low1 min v(xdut.vbp) from=$&start_rise1 to=$&after
@@ -139,7 +141,7 @@ if excursion gt vbp_step_uv
   let vbp_step_uv = excursion
 end
 let before = start_rise2 - 5e-9
-let after = start_rise2 + 300e-9
+let after = start_rise2 + 20e-9
 meas tran vbp_before2 find v(xdut.vbp) at=$&before
 meas tran vbp_high2 max v(xdut.vbp) from=$&start_rise2 to=$&after
 meas tran vbp_low2 min v(xdut.vbp) from=$&start_rise2 to=$&after

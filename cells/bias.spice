@@ -18,8 +18,10 @@ XMC REF VBPC main9 VDD sg13_lv_pmos w=16.2u l=1u ng=27   ; 27 unit cascodes, sam
 * The capacitor sits between VBP and VDD, so VBP follows VDD at power-up and the units start off.
 * The 31 units' gates add about 14 pF to it. The capacitor is kept small so that VBP falls in
 * time at ss_cold, and its gate leakage across XRF lowers every unit's current by a fraction
-* of a percent against the reference. All three ramps share it.
-XRF REF VBP VSS rhigh w=0.5u l=8u b=4                     ; 140 kOhm at tt, 205 kOhm at ss_cold
+* of a percent against the reference. All three ramps share it. The resistor is drawn
+* straight, because with four bends the kit's rhigh leaves an inner node singular at the
+* first Newton step.
+XRF REF VBP VSS rhigh w=0.5u l=42.5u b=0                 ; straight, 140 kOhm at tt, 205 kOhm at ss_cold
 XCF VDD VBP VDD VDD sg13_lv_pmos w=50u l=10u ng=5         ; 6 pF, tau about 3 us with the array
 
 * UNCASCODED COPY
