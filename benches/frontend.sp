@@ -111,46 +111,41 @@ meas tran ramp_peak max v(ramp)
 
 * VBP'S STEP AT EACH START
 * D and DB swing at START, and any difference in their coupling to VBP kicks the filtered
-* bias once a phase. Each step is VBP's largest excursion within 20 ns of START from its
-* level 5 ns before START, the worst of the three phases. The window ends before RAMP has
-* risen far, because RAMP couples to VBPC and through it to VBP by a voltage that follows
-* RAMP alone in every phase.
+* bias once a phase. Each step is VBP's mean from 5 to 25 ns after START less its mean over
+* the 20 ns before START, the largest of the three phases. The make-before-break overlap
+* leaves a spike of under 2 ns at the edges, whose charge returns once both lines have
+* swung, so the means start 5 ns after the edge. They end before RAMP has risen far,
+* because RAMP couples to VBPC and through it to VBP by a voltage that follows RAMP alone.
 let vbp_step_uv = 0
-let before = start_rise0 - 5e-9
-let after = start_rise0 + 20e-9
-meas tran vbp_before0 find v(xdut.vbp) at=$&before
-meas tran vbp_high0 max v(xdut.vbp) from=$&start_rise0 to=$&after
-meas tran vbp_low0 min v(xdut.vbp) from=$&start_rise0 to=$&after
-let excursion = abs(vbp_high0 - vbp_before0)*1e6
-if abs(vbp_low0 - vbp_before0)*1e6 gt excursion
-  let excursion = abs(vbp_low0 - vbp_before0)*1e6
+let early = start_rise0 - 25e-9
+let late = start_rise0 - 5e-9
+meas tran vbp_before0 avg v(xdut.vbp) from=$&early to=$&late
+let early = start_rise0 + 5e-9
+let late = start_rise0 + 25e-9
+meas tran vbp_after0 avg v(xdut.vbp) from=$&early to=$&late
+let step = abs(vbp_after0 - vbp_before0)*1e6
+if step gt vbp_step_uv
+  let vbp_step_uv = step
 end
-if excursion gt vbp_step_uv
-  let vbp_step_uv = excursion
+let early = start_rise1 - 25e-9
+let late = start_rise1 - 5e-9
+meas tran vbp_before1 avg v(xdut.vbp) from=$&early to=$&late
+let early = start_rise1 + 5e-9
+let late = start_rise1 + 25e-9
+meas tran vbp_after1 avg v(xdut.vbp) from=$&early to=$&late
+let step = abs(vbp_after1 - vbp_before1)*1e6
+if step gt vbp_step_uv
+  let vbp_step_uv = step
 end
-let before = start_rise1 - 5e-9
-let after = start_rise1 + 20e-9
-meas tran vbp_before1 find v(xdut.vbp) at=$&before
-meas tran vbp_high1 max v(xdut.vbp) from=$&start_rise1 to=$&after
-meas tran vbp_low1 min v(xdut.vbp) from=$&start_rise1 to=$&after
-let excursion = abs(vbp_high1 - vbp_before1)*1e6
-if abs(vbp_low1 - vbp_before1)*1e6 gt excursion
-  let excursion = abs(vbp_low1 - vbp_before1)*1e6
-end
-if excursion gt vbp_step_uv
-  let vbp_step_uv = excursion
-end
-let before = start_rise2 - 5e-9
-let after = start_rise2 + 20e-9
-meas tran vbp_before2 find v(xdut.vbp) at=$&before
-meas tran vbp_high2 max v(xdut.vbp) from=$&start_rise2 to=$&after
-meas tran vbp_low2 min v(xdut.vbp) from=$&start_rise2 to=$&after
-let excursion = abs(vbp_high2 - vbp_before2)*1e6
-if abs(vbp_low2 - vbp_before2)*1e6 gt excursion
-  let excursion = abs(vbp_low2 - vbp_before2)*1e6
-end
-if excursion gt vbp_step_uv
-  let vbp_step_uv = excursion
+let early = start_rise2 - 25e-9
+let late = start_rise2 - 5e-9
+meas tran vbp_before2 avg v(xdut.vbp) from=$&early to=$&late
+let early = start_rise2 + 5e-9
+let late = start_rise2 + 25e-9
+meas tran vbp_after2 avg v(xdut.vbp) from=$&early to=$&late
+let step = abs(vbp_after2 - vbp_before2)*1e6
+if step gt vbp_step_uv
+  let vbp_step_uv = step
 end
 print vbp_step_uv
 

@@ -10,6 +10,12 @@ Capacitance noise per ramp in each phase, an estimate from .noise of the charge 
 .param cxmax=550f
 .csparam vdd_cs={vdd}
 
+* NODE SHUNT
+* With the nine-segment units the operating point of each analysis at ss_cold fell back to
+* gmin stepping for over 20 minutes. 1 TOhm from every node to ground lets it converge; its
+* current noise is some five decades below a unit's.
+.option rshunt=1e12
+
 * SUPPLY, BIAS AND REFERENCE
 vdd vdd 0 {vdd}
 rref ref 0 {rext}

@@ -667,13 +667,51 @@ Heavier bit lines and OUT
    (build/work/layout/switches_ff), against 86 and 25 ps with the former drawing
    in the CI run of 4c49dc3.
 
-Linearity before the bias is resized
-   The bias cell is not yet sized for the nine-segment unit, so the LSB is only
-   11.1, 8.6 and 13.8 nA at tt, ss_cold and ff_hot, and the margins of the
-   ``dac`` bench mean little until it is. With nominal devices the DNL is
-   4.7e-4, 8.1e-5 and 6.4e-5 LSB and the INL 4.1e-4, 8.1e-5 and 9.2e-5 LSB at tt,
-   ss_cold and ff_hot. Under mismatch the 20 fixed-seed samples at tt of
-   ``signoff sim signoff/capmeter.toml dac --corner tt`` (build/work/layout/dac_tt)
-   give a worst DNL of 0.049 LSB and a worst INL of 0.026 LSB. The bench reads
-   the bit-0 unit's s8, casc and steer nodes on the extracted cell, since the
-   layout's nets keep the schematic's names where LVS matches them one to one.
+VBP's step read as a spike at START
+   With a window of 300 ns after each START, then of 20 ns, the front end at tt
+   and +50 fF read a VBP step of 27.8 uV on the extracted array (runs
+   build/work/main/fe_tt and fe2_tt) against 2.8 uV on the schematic array.
+   VBP's lowest point lay 0.7 ns after START and VBP was back within 2 uV of
+   its level 2 ns later. It is a spike while the drive makes before it breaks
+   (DB falls 86 to 205 ps before D rises), because each of D4 and DB4 couples
+   to VBPC by 1.02 fF and VBPC to VBP by 6.8 fF. The charge returns once both
+   lines have swung, so the row now compares VBP's mean over 5 to 25 ns after
+   START with its mean over the 20 ns before. The extraction also couples OUT
+   to VBPC by 7.4 fF, and VBPC follows RAMP by about 3.5% (1.7 mV at 48.8 mV of
+   RAMP, 100 ns after START). That part depends on RAMP's voltage alone, the
+   same in every phase, and the extracted array's dC stays within 0.011 fF of
+   the schematic array's at tt. A 1.2 pF capacitor from VBPC to VDD cut the
+   spike to 18.9 uV and was not kept.
+
+rhigh singular with four bends
+   With the filter resistor drawn as five 8 um squares (b=4), every block deck
+   of the model bench printed 'singular matrix' at the resistor's inner node
+   n.xbias.xrf.nr1#i2 before gmin stepping recovered, and the model bench
+   treats that line as an aborted run. The same resistor with nine bends, or
+   drawn straight, gives no such line. It is now one straight 42.5 um strip,
+   140 kOhm at tt as before.
+
+Charge-path noise attempts
+   We took the charge path's noise up with the redraw, at tt and in the worst
+   phase, with the comparator of the band-limited cut unchanged. All terms are
+   in fF rms from the ``noise`` bench (estimate from .noise).
+
+   ==============================  =====  =====  ======  ==========  =====
+   Attempt                         Reset  DAC    Filter  Comparator  Total
+   ==============================  =====  =====  ======  ==========  =====
+   Two segments, gm/ID 9.6         0.288  0.844  0.277   0.818       1.241
+   Nine segments, 12 pF, 140 kOhm  0.289  0.743  0.130   0.822       1.153
+   Nine segments, 6 pF, 140 kOhm   0.289  0.733  0.164   0.822       1.151
+   ==============================  =====  =====  ======  ==========  =====
+
+   The first row is the CI run of commit 4c49dc3 (worst phase), the second a
+   copy of the present tree with the 12 pF filter capacitor (startup at ss_cold
+   45.0 us, against 34.0 us with 6 pF), and the third the present tree
+   (build/work/main/noise_tt), all with the extracted array. The DAC term fell
+   by less than the square root of gm/ID predicts (0.59 fF), so we take about
+   0.4 fF of it to be flicker noise and the cascode's and steering pair's
+   share. The comparator term alone is 0.82 fF, so neither the 0.8 fF target
+   nor the 0.7 fF stretch can be reached by the charge path. With the DAC term
+   at 0.73 fF even a silent comparator would leave 0.80 fF, so the stretch
+   also needs the unit source below gm/ID 4.7, which the margins at ss_cold
+   (81 and 100 mV) allow only if VBPC is moved again, as in the floor analysis.
