@@ -294,7 +294,7 @@ def accuracy(entry, agreement, sweep_rows, corner, sigma):
 
 PINS = (
     ("VDD, VSS", "supply", "1.08 to 1.32 V, one supply for the analog blocks and the drivers"),
-    ("REF", "analog", "external resistor to VSS, 338 kOhm for I_REF = 2 uA at tt"),
+    ("REF", "analog", "external resistor to VSS, 338 kOhm for I_REF = 1.34 uA at tt"),
     ("VREF", "analog in", "comparator threshold, 0.3 V"),
     ("RAMP", "analog", "ramp node, where Cp (pad and wiring) is placed, never the MEMS routing or its matched copies"),
     ("CX", "analog", "MEMS electrode, whose other plate is at VSS, loaded by the routing to the MEMS"),
@@ -412,10 +412,13 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add("")
     lines.extend("   " + line for line in DIAGRAM.splitlines())
     add("")
-    add("The bias block sets I_REF from R_ext and feeds the DAC's sources through a 12 pF, 280 kOhm filter.")
+    add("The bias block sets I_REF from R_ext and feeds the DAC's sources through a 140 kOhm rhigh and a 6 pF")
+    add("MOS capacitor, which with the units' own gates give a time constant of about 3 us.")
     add("dac_drive steers every bit to the dump node once the comparator trips, so each ramp stops in")
     add("hardware a few millivolts above the threshold. The switches hold RAMP at VSS while RST is high and")
-    add("close exactly one select path in every phase (the dummy path in phase 0).")
+    add("close exactly one select path in every phase (the dummy path in phase 0). The deselected far nets")
+    add("are held at VREF while RST is low, so that the off select gates sit below their sources and leak")
+    add("little, and at VSS while RST is high and while the IP is idle.")
     add("")
 
     add("Supply current")
@@ -447,9 +450,10 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add("")
     add("After RST_N is released the sequencer waits 1024 cycles (102 us) before READY rises, twice the bias")
     add("filter's settling limit. On GO it runs three phases. Each phase holds RST for 4 cycles with the")
-    add("phase's select set on the first, releases it for one guard cycle, and raises START until STOP returns")
-    add("through a two-flop synchroniser, or for at most 256 cycles. DONE rises after phase 2, or ERR after a")
-    add("timeout or a STOP that is already high at START. A measurement takes about 41 cycles at tt.")
+    add("phase's select set on the first and STOP checked in the last, then releases RST on the edge that")
+    add("raises START, so RAMP never floats before its ramp. START stays high until STOP returns through a")
+    add("two-flop synchroniser, or for at most 256 cycles. DONE rises after phase 2, or ERR after a timeout")
+    add("or a STOP that is already high at the end of the reset. DONE rises 38 cycles after GO at tt.")
     add("")
     rows = []
     for corner in CORNERS:

@@ -11,44 +11,41 @@ xbias vdd 0 ref vbp vbpc vbpcmp bias
 xdut vdd 0 vbp vbpc d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 out dac_array
 vout out 0 0
 
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
-vdb4 db4 0 {vdd}
-vdb3 db3 0 {vdd}
-vdb2 db2 0 {vdd}
-vdb1 db1 0 {vdd}
-vdb0 db0 0 {vdd}
+* NODE SHUNT AND CODE SOURCES
+* One DC sweep steps the code, the bits moving linearly between codes, half a code a step,
+* with 1 TOhm from every node to ground, as in the dac bench: an operating point from
+* scratch at each code takes gmin stepping with the nine-segment units. The shunt at OUT
+* takes 1 pS from the current into VOUT, which is put back below.
+.option rshunt=1e12
+.func bitof(n, w) = {floor(n/w) - 2*floor(n/(2*w))}
+.func level(c, w) = {(1 - (c - floor(c)))*bitof(floor(c), w) + (c - floor(c))*bitof(floor(c) + 1, w)}
+vcode code 0 1
+bd4 d4 0 V = {vdd}*level(v(code), 16)
+bd3 d3 0 V = {vdd}*level(v(code), 8)
+bd2 d2 0 V = {vdd}*level(v(code), 4)
+bd1 d1 0 V = {vdd}*level(v(code), 2)
+bd0 d0 0 V = {vdd}*level(v(code), 1)
+bdb4 db4 0 V = {vdd} - v(d4)
+bdb3 db3 0 V = {vdd} - v(d3)
+bdb2 db2 0 V = {vdd} - v(d2)
+bdb1 db1 0 V = {vdd} - v(d1)
+bdb0 db0 0 V = {vdd} - v(d0)
 
 .control
 save i(vout)
 
 * CODES 1 TO 31: CURRENT INTO 0 V, AND THE CONDUCTANCE FROM 0 TO 300 MV
+dc vcode 1 31 0.5 vout 0 0.3 0.15
+let iout = i(vout)
+let points = length(iout)/3
 let code = 1
 while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter vd4 dc = b4*supply
-  alter vd3 dc = b3*supply
-  alter vd2 dc = b2*supply
-  alter vd1 dc = b1*supply
-  alter vd0 dc = b0*supply
-  alter vdb4 dc = (1-b4)*supply
-  alter vdb3 dc = (1-b3)*supply
-  alter vdb2 dc = (1-b2)*supply
-  alter vdb1 dc = (1-b1)*supply
-  alter vdb0 dc = (1-b0)*supply
-  dc vout 0 0.3 0.15
-  let i_na = 1e9*i(vout)[0]
-  let g_ns = 1e9*(i(vout)[2] - i(vout)[0])/0.3
+  let low = 2*(code - 1)
+  let high = low + 2*points
+  let i_na = 1e9*iout[low]
+  let g_ns = 1e9*(iout[high] - iout[low])/0.3 + 1e-3
   echo "dac_code{$&code}_na = $&i_na"
   echo "dac_code{$&code}_ns = $&g_ns"
-  destroy
   let code = code + 1
 end
 .endc

@@ -24,17 +24,19 @@ What is left are terms that are non-linear in the load, and the design keeps the
                           RST, SELR, SELX --------'      REFTOP, CX, DUMTOP  STOP pin
 ```
 
-`switches` holds the reset gate from RAMP to VSS, Cref (one cap_cmim) on REFTOP, and three identical select paths from RAMP to REFTOP, CX and DUMTOP, each with a far-side reset to VSS while deselected.
+`switches` holds the reset gate from RAMP to VSS, Cref (one cap_cmim) on REFTOP, and three identical select paths from RAMP to REFTOP, CX and DUMTOP, each with a far-side reset to a level node while deselected.
+The level node is at VREF while RST is low, so that every off select gate sits below its source once RAMP has left 0 V and leaks far less, and at VSS while RST is high, so that the far nets never rise above 0.3 V and rest at VSS while the IP is idle.
+The sequencer holds RST until the edge that raises START, so RAMP never floats before its ramp.
 DUMTOP has no capacitor and is selected whenever SELR and SELX are both low.
 `dac_drive` gives D_k = CODE_k and START and not STOPI, so the DAC current is dumped in hardware as soon as the comparator trips.
 The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage can pull RAMP back through the threshold while START is still high.
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | wide-swing PMOS cascode mirror set by R_ext at REF (2 uA at tt with 338 kOhm); 12 pF MOS capacitor and 280 kOhm rhigh filter on VBP, referred to VDD; VBPC from a diode fed by an uncascoded copy of REF; VBPCMP diode for the comparator |
+| bias | cells/bias.spice | wide-swing PMOS cascode mirror set by R_ext at REF (1.34 uA at tt with 338 kOhm), its main device 27 unit widths in nine 10 um segments as in the DAC unit; 6 pF MOS capacitor and a straight 140 kOhm rhigh filter on VBP, referred to VDD, which with the units' gates gives tau of about 3 us; VBPC from a 4 x 10 um diode fed by an uncascoded copy of REF; VBPCMP diode for the comparator |
 | dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: nine 0.6 x 10 um PMOS source segments in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
 | dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break into the drawn bit lines; a stop latch holds every bit dumped from the first STOP until START falls |
-| switches | cells/switches.spice | transmission gates (3.3 um NMOS, 5.7 um PMOS for charge cancellation), far-side resets, local gates, Cref 18.2 x 18.2 um cap_cmim |
+| switches | cells/switches.spice | transmission-gate selects (2.2 um NMOS, 3.8 um PMOS for charge cancellation), 0.3 um far-side resets to the level node, ramp reset (3.3 um NMOS, 5.7 um PMOS), local gates, Cref 18.2 x 18.2 um cap_cmim |
 | comparator | cells/comparator.spice | band-limited first stage: PMOS pair 34/0.5 um on a 10 uA tail, NMOS diode loads, 0.5 uA bleeds and a 17 x 17 um cap_cmim across out1 and out1b (gain 2, tau 16 ns at tt); decision stage of 0.6 x load-current copies meeting at out2, with a 2.5 x 2.5 um cap_cmim there; four inverters to STOP (1 pF pin) and STOPI |
 | capmeter | cells/capmeter.spice | the top cell with estimated wire loads between the blocks |
 
@@ -43,14 +45,14 @@ The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage ca
 | Port | Kind | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; one supply for analog and drivers |
-| REF | analog | external resistor to VSS; 338 kOhm sets I_REF = 2 uA at tt |
-| VREF | analog in | comparator threshold, 0.3 V |
+| REF | analog | external resistor to VSS; 338 kOhm sets I_REF = 1.34 uA at tt |
+| VREF | analog in | comparator threshold, 0.3 V; also charges the deselected far nets when RST falls |
 | RAMP | analog | ramp node; Cp (pad and wiring) is placed here |
 | CX | analog | MEMS electrode; the comb capacitor's other plate is at VSS |
 | REFTOP | analog | top plate of Cref; dummy routing matched to the MEMS routing on CX is placed here |
 | DUMTOP | analog | far end of the dummy select path; matched dummy routing is placed here too |
 | CODE[4:0] | digital in | DAC code, static during a measurement; code 20 gives 1.0 uA |
-| RST | digital in | high: RAMP is held at VSS |
+| RST | digital in | high: RAMP and the deselected far nets are held at VSS; low: the deselected far nets are held at VREF |
 | SELR, SELX | digital in | select Cref or CX; never both; change only while RST is high |
 | START | digital in | high: the DAC current flows into RAMP |
 | STOP | digital out | high while V(RAMP) > V(VREF); low at every START |
@@ -192,10 +194,11 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 | `make crossings` | each block's shortest bench at the four crossings of the corners, outside CI; writes doc/crossings.rst |
 | `make frontend-full` | the front end at tt and +50 fF with the sequencer's full warm-up of 1024 cycles, outside CI (about 30 min of CPU) |
 | `make model-sweep` | the model's block runs at tt, ss_cold and ff_hot, then the model's dC error and noise over steps of -100 to +100 fF and codes 4 to 31, outside CI; writes build/model/sweep.csv and sweep_table.rst |
+| `make mismatch` | 30 fixed-seed mismatch draws of the whole front end at +50 fF, at tt and at ff, 85 C and 1.08 V, outside CI (about 50 min with six runs at once); writes doc/mismatch.rst and build/mismatch/summary.json |
 | `make noise-check` | 64 seeded transients of the comparator with its input noise at tt, against the noise estimate's band, outside CI |
 | `make seqbench`, `make seqreset` | the sequencer's self-checking testbench and its reset test in Icarus |
 | `make seqflow` | the stock ORFS flow on the sequencer, with its slacks at the slow and fast corners |
-| `make datasheet` | writes doc/datasheet.rst and doc/figures from build/signoff/capmeter (after `make check`) and the sweep of `make model-sweep`; RUN_LABEL and SWEEP_LABEL name the two runs |
+| `make datasheet` | writes doc/datasheet.rst and doc/figures from build/signoff/capmeter (after `make check`), the sweep of `make model-sweep` and the draws of `make mismatch`; RUN_LABEL, SWEEP_LABEL and MISMATCH_LABEL name the three runs |
 | `make test` | pytest on the measurement code, the model, the netlists, the flow's report reader and the crossing table |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
