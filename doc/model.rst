@@ -111,43 +111,45 @@ Terms at tt
 -----------
 
 From ``signoff sim signoff/capmeter.toml model --corner tt --at
-cx_step=50f`` on the working tree with the select network of 2.2 um selects
-and far nets held at VREF during the ramps (tt, code 20, +50 fF). The model's
-parameters come from the block decks above; the transistor figures are the
-whole front end with the extracted DAC array and the other blocks as
-schematics.
+cx_step=50f`` on the tree of commit fdd6314, with the nine-segment DAC units and
+the array redrawn (tt, code 20, +50 fF). The model's parameters come from the
+block decks above; the transistor figures are the whole front end with the
+extracted DAC array and the other blocks as schematics.
 
 =============================  =========  =========  =========
 Figure                         Phase 0    Phase 1    Phase 2
 =============================  =========  =========  =========
-C_k (fF)                       1269.6     1769.6     1819.8
-S_k (V/us)                     0.789      0.566      0.550
-t_d(S_k) (ns)                  30.18      31.38      31.48
-Q_k on RAMP (mV)               -4.22      -3.07      -2.98
-Q_release, Q_start (fC)        -0.17,     -0.17,     -0.17,
-                               -5.18      -5.26      -5.26
+C_k (fF)                       1294.1     1794.1     1844.4
+S_k (V/us)                     0.769      0.554      0.539
+t_d(S_k) (ns)                  30.32      31.51      31.61
+Q_k on RAMP (mV)               -5.92      -4.32      -4.20
+Q_release, Q_start (fC)        -0.00,     -0.00,     -0.00,
+                               -7.66      -7.75      -7.75
 leak_k (nA)                    0.017      0.017      0.017
-Leakage in t_k (ns)            -0.006     -0.009     -0.009
+Leakage in t_k (ns)            -0.007     -0.009     -0.009
 C_far (fF)                     111.0      610.8      661.0
-lag_k (ns)                     -0.006     -0.122     -0.139
-Model t_k (ns)                 416.66     567.92     583.08
-Transistors t_k (ns)           417.10     567.92     583.17
-Model less transistors (ns)    -0.44      +0.01      -0.08
-Noise per ramp (fF rms)        1.00       1.23       1.25
+lag_k (ns)                     -0.006     -0.121     -0.138
+Model t_k (ns)                 428.98     581.23     596.48
+Transistors t_k (ns)           430.49     582.57     597.83
+Model less transistors (ns)    -1.52      -1.34      -1.35
+Noise per ramp (fF rms)        0.95       1.15       1.17
 =============================  =========  =========  =========
 
-The common parameters are V_th = 300.52 mV, I_0 = 1.0010 uA with
+The common parameters are V_th = 300.51 mV, I_0 = 0.9947 uA with
 g = -0.02 nS, Ron = 581 Ohm on each select path and Cref = 499.77 fF. The
-model's dC is 50.088 fF against the transistors' 50.535 fF, so
-``agreement_ff`` is -0.45 fF. The row ``model_agreement`` holds it within
+model's dC is 50.083 fF against the transistors' 50.164 fF, so
+``agreement_ff`` is -0.08 fF. The row ``model_agreement`` holds it within
 1.5 fF, and the project rows ``model_t0`` to ``model_t2`` hold each time within
-2 ns. The 0.09 ns left between t2 - t1 of the model and of the transistors is
-what gives the 0.45 fF, and is not one of the modelled terms.
+2 ns. Every modelled time is 1.3 to 1.5 ns short of the transistors', against
+0.44 ns or less with the two-segment units and the former array. That part is
+nearly common to the three phases, so it cancels in the ratio, and t2 - t1
+differs by 0.007 ns. Which term the larger units' start misses is not yet
+known.
 
-The phase-1 noise terms are 0.29 fF reset, 0.84 fF DAC, 0.28 fF bias filter and
-0.81 fF comparator, 1.23 fF in all. The noise of dC from three ramps is 1.83 fF
-rms, 0.46 fF for an average of 16 measurements and 0.23 fF for 64. The run took
-4.3 minutes of CPU, of which the front end is about 100 s.
+The phase-1 noise terms are 0.29 fF reset, 0.73 fF DAC, 0.16 fF bias filter and
+0.82 fF comparator, 1.15 fF in all. The noise of dC from three ramps is 1.71 fF
+rms, 0.43 fF for an average of 16 measurements and 0.21 fF for 64. The run took
+6.1 minutes, the front end running beside the block decks.
 
 Comparator noise: transient check
 ---------------------------------

@@ -1,6 +1,12 @@
 Charge on RAMP at the reset release and at START in each phase, from the front end with short ramps
 .include ../../cells/capmeter.spice
 
+* NODE SHUNT
+* At ss_cold the nine-segment units left this deck in gmin stepping for longer than the bench
+* may take. 1 TOhm from every node to ground, as in the front end, lets it converge; at RAMP it
+* draws 0.3 pA at the threshold.
+.option rshunt=1e12
+
 .param cx_step=0
 .param rext=338k
 .param cp=1p croute=100f cx0=500f

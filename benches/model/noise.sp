@@ -3,6 +3,12 @@ Noise spectra of the charge path, the bias filter and the comparator at its trip
 .include ../../cells/dac_array.spice
 .include ../../cells/comparator.spice
 
+* NODE SHUNT
+* As in the noise bench, whose operating points at ss_cold stalled in gmin stepping with the
+* nine-segment units. 1 TOhm from every node to ground lets them converge, and it adds
+* current noise some five decades below a unit's.
+.option rshunt=1e12
+
 .param rext=338k
 .csparam vdd_cs={vdd}
 
