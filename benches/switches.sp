@@ -4,6 +4,12 @@ switches: on-resistance, far-net balance, injected charge, leakage into RAMP; da
 .include ../cells/bias.spice
 .include ../cells/dac_array.spice
 
+* NODE SHUNT
+* At ss_cold the drive's load, the nine-segment array with its bias, left the transient in
+* gmin stepping for longer than the bench may take. 1 TOhm from every node to ground, as in
+* the front end, lets it converge; at RAMP it draws 0.3 pA at 0.3 V.
+.option rshunt=1e12
+
 .param redge=1k
 .csparam vdd_cs={vdd}
 

@@ -281,31 +281,30 @@ Sweep over step and code
 --at cx_step=50f``), then ``capmeter/model_sweep.py`` sweeps the step from -100
 to +100 fF in 25 fF steps and the code from 4 to 31. It writes
 ``build/model/sweep.csv`` and ``build/model/sweep_table.rst``. The error is the
-model's dC less the true Cx - Cref. The slopes reached are 0.11 to 1.22 V/us at
-tt, 0.08 to 0.96 at ss_cold and 0.13 to 1.48 at ff_hot, inside the characterised
-0.06 to 2.0 V/us.
+model's dC less the true Cx - Cref. The slopes reached are about 0.11 to
+1.19 V/us at tt, 0.08 to 0.94 at ss_cold and 0.13 to 1.42 at ff_hot (each
+corner's code-20 slopes scaled by code and load), inside the characterised 0.06
+to 2.0 V/us.
 
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
 Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Leakage, worst (fF)  Leakage in t1, code 4 (ns)  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
-tt       -0.353            31, +100            +0.211            -0.281            -0.0000              -0.220                      1.13 to 1.29             1.73
-ss_cold  -0.139            4, -100             -0.002            -0.018            -0.0000              -0.083                      1.03 to 1.13             1.45
-ff_hot   -0.857            28, +100            +0.214            -0.721            +0.0006              +9.480                      1.19 to 1.42             2.00
+tt       -0.363            31, +100            +0.243            -0.292            -0.0000              -0.226                      0.98 to 1.23             1.61
+ss_cold  +0.128            26, -100            +0.024            -0.037            -0.0000              -0.084                      0.85 to 1.04             1.29
+ff_hot   -0.889            29, +100            +0.192            -0.756            +0.0007              +10.087                     1.05 to 1.38             1.90
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
 
-The sweep is ``make model-sweep`` on the working tree with the select network
-of 2.2 um selects and far nets held at VREF (model, from block runs with the
-DAC array extracted). The noise of dC in this table is at step 0, and the noise
-per ramp is phase 1's over every code and step. The modelled error stays under
-1 fF, inside the 4 fF limit and the 1.5 fF stretch. It is largest at ff_hot, at
-code 28 and +100 fF. It holds only the terms above.
+The sweep is ``make model-sweep`` on commit 4334b35 (model, from block runs
+with the DAC array extracted). The noise of dC in this table is at step 0, and
+the noise per ramp is phase 1's over every code and step. The modelled error
+stays under 1 fF, inside the 4 fF limit and the 1.5 fF stretch. It is largest
+at ff_hot, at code 29 and +100 fF. It holds only the terms above.
 In the sweep, Q_k of phase 2 is held at its value at +50 fF.
 
 The leakage column is the model's dC less the same model with leak_k at zero,
 and the next column is the leakage's share of t1 at code 4. At ff_hot the
 switches leak 1.12 nA out of RAMP in every phase, mostly through the ramp
-reset, which delays t1 by 9.5 ns at code 4 and 0.38 ns at code 20 while dC moves
-by under 0.001 fF. The block decks are nominal, so the three phases leak alike.
+reset, which delays t1 by 10.1 ns at code 4 while dC moves by under 0.001 fF. The block decks are nominal, so the three phases leak alike.
 Under mismatch only the difference between phases counts: ``switch_leak``
 holds the Cref phase less the Cx phase within 0.1 nA rms at ff_hot (0.047 nA
 rms in 10 draws), about 0.15 fF of dC at code 20, and five times that at

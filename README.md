@@ -118,9 +118,8 @@ At tt the ramps take t0 = 412.9 ns, t1 = 563.0 ns and t2 = 578.2 ns at +50 fF (f
 The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.87 fF DAC current, 0.27 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.11 fF against the limit.
 The comparator's noise is read at its decision node and referred to its input, with the decision stage's share scaled by how much slower than its gain predicts out2 crosses; a seeded transient check (`make noise-check` on commit fccdc53, 64 seeds at tt) gave 0.765 fF (90% interval 0.669 to 0.898 fF) against 0.812 fF from that estimate.
 
-Under mismatch the worst sample at ff_hot is +2.09 fF (5 draws at each of -50 and +50 fF), against the 4 fF limit and a 1 fF target of the plan.
-We attribute the spread at ff_hot to the off-state leakage of the deselected select gates, which is 3.1 nA for one 3.3 um NMOS with 0.3 V across it at ff and 85 C and differs from path to path under mismatch; a 0.55 nA difference between the paths moves dC by about 1 fF.
-That attribution rests on this estimate and has not been confirmed by a run.
+`make mismatch` ran 30 fixed-seed draws of the whole front end at +50 fF with the extracted array (doc/mismatch.rst): at tt the dC error has a mean of -0.052 fF, a standard deviation of 0.073 fF and a worst draw of -0.255 fF, and at ff, 85 C and 1.08 V, where the select network leaks most and the ramp current is lowest, -0.131 fF, 0.182 fF and -0.548 fF, against targets of 0.3 fF for the deviation and 1.5 fF for every draw (tt on commit 29a8f99, ff on fdd6314, which differ only in the model's DAC deck and in documents).
+Before the select network was changed, five draws at that crossing spread by 1.43 fF rms, because each deselected 3.3 um select leaked about 2 nA with its gate at its source and the paths differed under mismatch; with the deselected far nets at VREF during the ramp every off select sits below its source.
 
 ### Co-simulation
 
