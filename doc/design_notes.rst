@@ -715,3 +715,23 @@ Charge-path noise attempts
    at 0.73 fF even a silent comparator would leave 0.80 fF, so the stretch
    also needs the unit source below gm/ID 4.7, which the margins at ss_cold
    (81 and 100 mV) allow only if VBPC is moved again, as in the floor analysis.
+
+Benches stalled at ss_cold
+   Beside the ``dac`` and ``biasstep`` benches, every deck that holds the
+   nine-segment array and starts from an operating point without a node shunt
+   stalled in gmin stepping at ss_cold: the ``noise`` bench stood in its second
+   operating point after 20 minutes, the model's injection and phase decks hit
+   the block runs' 15-minute time-out, and the ``switches`` bench ran for over
+   12 minutes in the CI run of commit 4334b35. Each now has the front end's
+   1 TOhm shunt on every node. The noise bench then takes about 15 minutes at
+   ss_cold (0.958 fF, build/work/main/noise2_ss_cold), the model's block runs
+   210 s and the switches bench 104 s.
+
+CI time with the nine-segment array
+   The array has 13 devices a unit where it had 6, so a co-simulated front-end
+   run takes about 250 s of CPU against about 100 s, and the 45 front-end runs
+   of the configuration took the clean-clone CI of commit 4334b35 past
+   60 minutes. The ring dummies carry 442 of the array's 845 devices while they
+   only shape their neighbours. Drawing each dummy's three source strips as one
+   gate each would halve its device count; that is not yet done.
+

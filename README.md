@@ -63,60 +63,64 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4c49dc3, which ended SIGNOFF PASS for both configurations.
+Every figure below comes from the run folders of `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4334b35 (see the note on CI time under Running).
 The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
 The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
-The dnl and inl rows run 20 fixed-seed mismatch samples at each corner, and the front end's mismatch row 5 samples at each corner and step.
+The dnl and inl rows run 20 fixed-seed mismatch samples at each corner, and the front end's mismatch rows 5 samples at each corner and step.
 The datasheet (doc/datasheet.rst) carries the error budget, the noise with averaging and Cref's tolerance.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| dC error, -50 / 0 / +50 fF | within 4 fF | +0.447 / +0.381 / +0.299 | +0.608 / +0.539 / +0.468 | +0.321 / +0.242 / +0.148 | frontend | extracted array |
-| supply current of the whole IP, code 20, one measurement | at most 45 uA | 31.0 (analog 21.9, sequencer 9.1) | | | supply | extracted array; routed sequencer, typical Liberty |
-| capacitance noise per ramp, worst phase | at most 1.5 fF rms | 1.241 | 1.081 | 1.393 | noise | extracted array, estimate |
-| bias start-up settling | at most 50 us | 20.9 | 30.5 | 13.6 | startup | extracted array |
-| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.082 | 0.098 | 0.072 | dac | extracted array |
-| DAC INL, worst of 20 samples | within 0.75 LSB | 0.045 | 0.056 | 0.040 | dac | extracted array |
-| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.74 | 2.15 | 1.68 | cmpdelay | schematic |
-| model less transistors, dC at +50 fF | within 1.5 fF | -0.411 | | | model | model; extracted array |
+| dC error, -50 / 0 / +50 fF | within 4 fF | +0.053 / +0.001 / -0.064 | +0.128 / +0.068 / -0.006 | -0.005 / -0.077 / -0.155 | frontend | extracted array |
+| supply current of the whole IP, code 20, one measurement | at most 45 uA | 29.8 (analog 21.4, sequencer 8.4) | | | supply | extracted array; routed sequencer, typical Liberty |
+| capacitance noise per ramp, worst phase | at most 1.5 fF rms | 1.151 | 0.958 | 1.318 | noise | extracted array, estimate |
+| bias start-up settling | at most 50 us | 28.0 | 34.0 | 22.9 | startup | extracted array |
+| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.027 | 0.032 | 0.025 | dac | extracted array |
+| DAC INL, worst of 20 samples | within 0.75 LSB | 0.021 | 0.023 | 0.019 | dac | extracted array |
+| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.75 | 2.15 | 1.69 | cmpdelay | schematic |
+| model less transistors, dC at +50 fF | within 1.5 fF | -0.078 | | | model | model; extracted array |
 | sequencer testbench failures | none | 0 | | | seqbench | RTL |
 | sequencer outputs unknown after reset | none | 0 | | | seqreset | RTL |
-| sequencer setup slack, slow / fast | at least 0 ns | 8.89 / 9.54 | | | seqflow | routed |
-| sequencer hold slack, slow / fast | at least 0 ns | 0.409 / 0.145 | | | seqflow | routed |
+| sequencer setup slack, slow / fast | at least 0 ns | 8.90 / 9.54 | | | seqflow | routed |
+| sequencer hold slack, slow / fast | at least 0 ns | 0.411 / 0.146 | | | seqflow | routed |
 | sequencer routing violations | none | 0 | | | seqflow | routed |
 | stretch: dC error | within 1.5 fF | met | met | met | frontend | extracted array |
-| stretch: noise at tt | at most 0.7 fF rms | 1.24 (missed) | | | noise | extracted array, estimate |
+| stretch: noise at tt | at most 0.7 fF rms | 1.15 (missed) | | | noise | extracted array, estimate |
 
 Rows of our own, from the design reviews' budgets and from the crossing runs:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.580 | +0.770 | +2.086 | frontend |
-| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | +0.191 | frontend |
-| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -0.40, +0.04, -0.04 | | | model |
-| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | +0.003 | -0.004 | -0.045 | farnets |
-| far net CX less Cx, against DUMTOP | within 0.3 fF | +0.004 | -0.001 | -0.052 | farnets |
+| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.220 | +0.294 | -0.387 | frontend |
+| dC error under mismatch at ff, 85 C and 1.08 V, worst of 5 samples at +50 fF | within 4 fF | | | -0.548 | frontend |
+| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | -0.141 | frontend |
+| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -1.51, -1.34, -1.35 | | | model |
+| VBP's step at START, 20 ns means | at most 13 uV | 0.9 | 0.9 | 0.9 | frontend |
+| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | +0.002 | -0.008 | -0.005 | farnets |
+| far net CX less Cx, against DUMTOP | within 0.3 fF | +0.003 | -0.011 | -0.005 | farnets |
 | Cref from the circuit's capacitor less a copy's AC value | within 0.05 fF | 0.0000 | -0.0004 | 0.0000 | farnets |
-| far-net mismatch inside switches | at most 0.3 fF | 0.0004 | 0.0009 | 0.0008 | switches |
-| select and reset on-resistance | at most 2 kOhm | 369 | 768 | 281 | switches |
-| drive overlap at START (make before break) | at least 0 ps | 126 | 205 | 86 | switches |
-| drive overlap at STOP (make before break) | at least 0 ps | 50 | 108 | 25 | switches |
-| D lines after STOPI falls back, START high | at most 100 mV | 0.00005 | 0.00003 | 0.0009 | switches |
-| RAMP's peak in a measurement | at most 0.35 V | 0.329 | 0.328 | 0.330 | frontend |
-| comparator tail VSD less VDsat, RAMP at 0, 0.3 and 0.35 V | at least 50 mV | 400 | 234 | 575 | cmpdelay |
+| far-net mismatch inside switches | at most 0.3 fF | 0.0008 | 0.0022 | 0.0008 | switches |
+| select and reset on-resistance | at most 2 kOhm | 580 | 1246 | 434 | switches |
+| spread of the Cref phase's leakage less the Cx phase's, 10 draws | at most 0.1 nA rms | | | 0.047 | switches |
+| drive overlap at START (make before break) | at least 0 ps | 183 | | 123 | switches |
+| drive overlap at STOP (make before break) | at least 0 ps | 75 | | 40 | switches |
+| D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | | 0.0009 | switches |
+| RAMP's peak in a measurement | at most 0.35 V | 0.331 | 0.330 | 0.332 | frontend |
+| comparator tail VSD less VDsat, RAMP at 0, 0.3 and 0.35 V | at least 50 mV | 400 | 234 | 576 | cmpdelay |
 | comparator kickback at VREF through 1 kOhm | at most 1 mV | 0.044 | 0.042 | 0.042 | cmpdelay |
-| comparator current, larger of RAMP below and above VREF | at most 25 uA | 18.2 | 12.4 | 24.4 | cmpdelay |
-| DAC source margin at the steering node | at least 50 mV | 205 | 127 | 285 | dac |
-| DAC cascode margin at the steering node | at least 50 mV | 243 | 198 | 277 | dac |
-| array current at code 20 after start-up | 650 to 1500 nA | 1001 | 769 | 1244 | startup |
-| bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 0 | 0 / 0 | biasstep |
+| comparator current, larger of RAMP below and above VREF | at most 25 uA | 18.1 | 12.4 | 24.1 | cmpdelay |
+| DAC source margin at the steering node | at least 50 mV | 162 | 81 | 248 | dac |
+| DAC cascode margin at the steering node | at least 50 mV | 100 | 100 | 89 | dac |
+| array current at code 20 after start-up | 650 to 1500 nA | 995 | 771 | 1214 | startup |
+| bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 1.0 | 0 / 0 | biasstep |
 
-The planted faults were each caught: `comparator_copies_long` (the decision copies ten times as long) fails cmp_delay_change, `bias_filter_long` fails bias_startup, `select_gates_narrow` fails switch_ron (it moves the model's Ron and lag terms), and `err_on_stuck_stop` fails sequencer_bench; `dac_out_via_missing` fails the array's LVS.
+The planted faults are `comparator_copies_long` (the decision copies ten times as long, aimed at cmp_delay_change), `bias_filter_long` (the filter resistor ten times as long, aimed at bias_startup; a patched copy gave 83.5 us at ff_hot on the schematic array), `select_gates_narrow` (aimed at switch_ron; it moves the model's Ron and lag terms), `err_on_stuck_stop` (aimed at sequencer_bench) and `dac_out_via_missing` (aimed at the array's LVS); their reruns in the CI run of commit 4334b35 had not ended when this was written.
 
-At tt the ramps take t0 = 412.9 ns, t1 = 563.0 ns and t2 = 578.2 ns at +50 fF (frontend, extracted array).
-The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.87 fF DAC current, 0.27 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.11 fF against the limit.
+At tt the ramps take t0 = 430.5 ns, t1 = 582.6 ns and t2 = 597.8 ns at +50 fF (frontend, extracted array).
+The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.77 fF DAC current, 0.15 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.18 fF against the limit.
 The comparator's noise is read at its decision node and referred to its input, with the decision stage's share scaled by how much slower than its gain predicts out2 crosses; a seeded transient check (`make noise-check` on commit fccdc53, 64 seeds at tt) gave 0.765 fF (90% interval 0.669 to 0.898 fF) against 0.812 fF from that estimate.
+The extracted array's dC at tt and +50 fF is within 0.010 fF of the schematic array's (-0.0637 against -0.0730 fF, `signoff sim signoff/capmeter.toml frontend --corner tt --at cx_step=50f`, with and without `--schematic`, commit 29a8f99's tree).
 
 `make mismatch` ran 30 fixed-seed draws of the whole front end at +50 fF with the extracted array (doc/mismatch.rst): at tt the dC error has a mean of -0.052 fF, a standard deviation of 0.073 fF and a worst draw of -0.255 fF, and at ff, 85 C and 1.08 V, where the select network leaks most and the ramp current is lowest, -0.131 fF, 0.182 fF and -0.548 fF, against targets of 0.3 fF for the deviation and 1.5 fF for every draw (tt on commit 29a8f99, ff on fdd6314, which differ only in the model's DAC deck and in documents).
 Before the select network was changed, five draws at that crossing spread by 1.43 fF rms, because each deselected 3.3 um select leaked about 2 nA with its gate at its source and the paths differed under mismatch; with the deselected far nets at VREF during the ramp every off select sits below its source.
@@ -137,8 +141,8 @@ It took 33 min of CPU (user time of the command, part of it beside a CI run), ag
 
 ### Model and sequencer
 
-The model (doc/model.rst) predicts t0, t1 and t2 at tt within 0.40 ns of the transistors and dC within 0.41 fF, from block runs at the corner.
-Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 1 fF at the three corners (`make model-sweep` on commit fccdc53).
+The model (doc/model.rst) predicts dC at tt within 0.08 fF of the transistors, and t0, t1 and t2 within 1.52 ns, from block runs at the corner; the times are all short by 1.3 to 1.5 ns, a part common to the phases.
+Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 0.9 fF at the three corners (`make model-sweep` on commit 4334b35).
 The sequencer (doc/sequencer.rst) gates its registers with the kit's clock gate and is 209 cells after the stock flow, with 8.9 ns of setup slack at the slow corner, on STOP's 10 ns bound to its synchroniser; over one measurement it draws 9.1 uA (supply bench), against 25.2 uA ungated.
 
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
@@ -161,7 +165,7 @@ D D D D D D D D D D D D D
 ```
 
 VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each bit's D and DB tracks run on Metal4 above a VDD plane on Metal3 and reach that bit's units on mirrored Metal5 straps, so that both lines of a bit couple alike to the bias lines.
-`signoff run signoff/dac_array.toml` (kind analog) on commit f7954bc gives:
+`signoff run signoff/dac_array.toml` (kind analog) on commit f7954bc, whose layout script is the present one, gives:
 
 | Item | Result |
 |---|---|
@@ -170,7 +174,7 @@ VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each 
 | area | 12848 um2, 71.2 x 180.5 um |
 | wiring capacitance (extracted, capacitance only) | 965 fF in all; OUT 47 fF, VBP 474 fF, bit lines 9 to 70 fF |
 | bit-line coupling, worst \|C(D_k, X) - C(DB_k, X)\| for X = VBP, VBPC | 0.0016 fF (at most 0.05) |
-| dnl on the extracted array, nominal devices | 0.0005 LSB (bias cell not yet sized for the nine-segment unit) |
+| dnl on the extracted array, worst of 20 samples at tt, ss_cold, ff_hot (capmeter configuration, CI run of 4334b35) | 0.027, 0.032, 0.025 LSB |
 | planted fault `dac_out_via_missing` (one bit-3 unit's Via1 to OUT left out) | caught by lvs |
 
 ## Sign-off
@@ -204,9 +208,10 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 `.ci/run` installs what it uses and calls `make tables`, `make layout` and `make check`.
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
-One co-simulated front-end run (three ramps) takes about 100 s of CPU on one thread at tt and ff_hot and 300 s at ss_cold; with the product's warm-up of 1024 cycles it took 33 min (`make frontend-full`).
-The whole of `.ci/run` on a clean clone (packages, tables, layout, pytest, both sign-off runs with the five planted faults, and the sequencer's flow) took 17 min 20 s on 8 cores and 127 min of CPU (commit 4c49dc3, with the supply bench, which runs the sequencer's flow once more).
-Most of it is the front end's 40 runs (nominal and mismatch), the dac bench's 63 and the model bench (about 4 min of CPU); the sequencer's flow takes about 2 min.
+One co-simulated front-end run (three ramps) takes about 250 s of CPU on one thread at tt and 285 s at ff, 85 C and 1.08 V (`make mismatch`), about 2.5 times as long as with the two-segment DAC units, because the array now has 13 devices a unit.
+With the product's warm-up of 1024 cycles it took 33 min with the former units (`make frontend-full`, commit 586b407).
+The clean-clone `.ci/run` of commit 4334b35 took over 60 minutes, against 20.5 minutes for the former array, and far over the 30 minutes that CI aims at.
+The front end's 45 runs (nominal, mismatch and the low-supply crossing) take most of it, and the switches bench at ss_cold ran for over 12 minutes without a node shunt; commit 28b9f2d adds the shunt, which takes that run to 104 s.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
 
 ## Layout of the repository
