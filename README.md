@@ -103,9 +103,9 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | far-net mismatch inside switches | at most 0.3 fF | 0.0008 | 0.0022 | 0.0008 | switches |
 | select and reset on-resistance | at most 2 kOhm | 580 | 1246 | 434 | switches |
 | spread of the Cref phase's leakage less the Cx phase's, 10 draws | at most 0.1 nA rms | | | 0.047 | switches |
-| drive overlap at START (make before break) | at least 0 ps | 183 | | 123 | switches |
-| drive overlap at STOP (make before break) | at least 0 ps | 75 | | 40 | switches |
-| D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | | 0.0009 | switches |
+| drive overlap at START (make before break) | at least 0 ps | 183 | 296 | 123 | switches |
+| drive overlap at STOP (make before break) | at least 0 ps | 75 | 160 | 40 | switches |
+| D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | 0.000001 | 0.0009 | switches |
 | RAMP's peak in a measurement | at most 0.35 V | 0.331 | 0.330 | 0.332 | frontend |
 | comparator tail VSD less VDsat, RAMP at 0, 0.3 and 0.35 V | at least 50 mV | 400 | 234 | 576 | cmpdelay |
 | comparator kickback at VREF through 1 kOhm | at most 1 mV | 0.044 | 0.042 | 0.042 | cmpdelay |
