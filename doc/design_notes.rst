@@ -730,8 +730,8 @@ Benches stalled at ss_cold
 CI time with the nine-segment array
    The array has 13 devices a unit where it had 6, so a co-simulated front-end
    run takes about 250 s of CPU against about 100 s, and the 45 front-end runs
-   of the configuration took the clean-clone CI of commit 4334b35 past
-   60 minutes. The ring dummies carry 442 of the array's 845 devices while they
+   of the configuration took the clean-clone CI of commit 4334b35 to
+   80 minutes. The ring dummies carry 442 of the array's 845 devices while they
    only shape their neighbours. Drawing each dummy's three source strips as one
    gate each would halve its device count; that is not yet done.
 

@@ -63,7 +63,7 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-Every figure below comes from the run folders of `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4334b35 (see the note on CI time under Running).
+Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4334b35, in which all 41 rows were met at every corner and `signoff/dac_array.toml` ended SIGNOFF PASS; the capmeter configuration ended SIGNOFF FAIL only because the `bias_filter_long` patch no longer applied to the bias cell (regenerated in commit 59fcd42, and caught at all three corners on a patched copy: 123, 134 and 89 us of settling on the extracted array).
 The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
 The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
@@ -115,7 +115,7 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | array current at code 20 after start-up | 650 to 1500 nA | 995 | 771 | 1214 | startup |
 | bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 1.0 | 0 / 0 | biasstep |
 
-The planted faults are `comparator_copies_long` (the decision copies ten times as long, aimed at cmp_delay_change), `bias_filter_long` (the filter resistor ten times as long, aimed at bias_startup; a patched copy gave 83.5 us at ff_hot on the schematic array), `select_gates_narrow` (aimed at switch_ron; it moves the model's Ron and lag terms), `err_on_stuck_stop` (aimed at sequencer_bench) and `dac_out_via_missing` (aimed at the array's LVS); their reruns in the CI run of commit 4334b35 had not ended when this was written.
+The planted faults are `comparator_copies_long` (the decision copies ten times as long, aimed at cmp_delay_change), `bias_filter_long` (the filter resistor ten times as long, aimed at bias_startup; a patched copy gave 83.5 us at ff_hot on the schematic array), `select_gates_narrow` (aimed at switch_ron; it moves the model's Ron and lag terms), `err_on_stuck_stop` (aimed at sequencer_bench) and `dac_out_via_missing` (aimed at the array's LVS); in the CI run of commit 4334b35 the other four were caught, `select_gates_narrow` with Ron of 6.4, 16.8 and 4.4 kOhm at tt, ss_cold and ff_hot.
 
 At tt the ramps take t0 = 430.5 ns, t1 = 582.6 ns and t2 = 597.8 ns at +50 fF (frontend, extracted array).
 The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.77 fF DAC current, 0.15 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.18 fF against the limit.
@@ -210,8 +210,8 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 
 One co-simulated front-end run (three ramps) takes about 250 s of CPU on one thread at tt and 285 s at ff, 85 C and 1.08 V (`make mismatch`), about 2.5 times as long as with the two-segment DAC units, because the array now has 13 devices a unit.
 With the product's warm-up of 1024 cycles it took 33 min with the former units (`make frontend-full`, commit 586b407).
-The clean-clone `.ci/run` of commit 4334b35 took over 60 minutes, against 20.5 minutes for the former array, and far over the 30 minutes that CI aims at.
-The front end's 45 runs (nominal, mismatch and the low-supply crossing) take most of it, and the switches bench at ss_cold ran for over 12 minutes without a node shunt; commit 28b9f2d adds the shunt, which takes that run to 104 s.
+The clean-clone `.ci/run` of commit 4334b35 took 80 min (4792 s) on 8 cores, with `make model-sweep` running beside it for its first 20 minutes, against 20.5 minutes for the former array and the 30 minutes that CI aims at.
+The front end's 45 runs (nominal, mismatch and the low-supply crossing) take most of it, and the switches bench at ss_cold took about 16 minutes without a node shunt, once for its rows and once for the `select_gates_narrow` fault; commit 28b9f2d adds the shunt, which takes that run to 104 s.
 `make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
 
 ## Layout of the repository
