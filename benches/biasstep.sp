@@ -6,8 +6,8 @@ Bias loop step response: a small current step at REF, array at code 20
 .param istep=40n
 
 * NODE SHUNT
-* At ss_cold the dummies' inner nodes sit on off devices alone, and without a path of their
-* own the transient's Newton steps stall there. 1 TOhm to ground at every node takes a few pA.
+* At ss_cold the transient ran over 14 minutes without finishing with the nine-segment array.
+* 1 TOhm from every node to ground lets it finish in about 4 minutes and takes a few pA.
 .option rshunt=1e12
 
 VSUP vdd 0 {vdd}

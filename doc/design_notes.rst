@@ -77,8 +77,9 @@ Bias start-up with the larger units
    current 994, 771 and 1214 nA (``startup``, schematic array).
 
 Bias step response stalled at ss_cold
-   The ``biasstep`` transient ran over 14 minutes at ss_cold without finishing,
-   where the ring dummies' inner nodes sit on off devices alone. The bench now
+   The ``biasstep`` transient ran over 14 minutes at ss_cold without finishing.
+   Removing the ring dummies did not help the ``dac`` bench's operating points
+   in a scratch run, so the dummies are not the cause there. The bench now
    has the same 1 TOhm node shunt as the front end. It takes 206, 225 and 210 s
    at tt, ss_cold and ff_hot, and REF and the cascode node overshoot by 0% and
    at most 1.03% (ss_cold).
