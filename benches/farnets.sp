@@ -1,6 +1,11 @@
 SuccessiveRampCapMeter phase capacitances at RAMP, static phase pins, one select path at a time
 .include ../cells/capmeter.spice
 
+* NODE SHUNT
+* At ss_cold the operating point fell back to gmin stepping for about 7 minutes with the
+* nine-segment array. 1 TOhm from every node to ground lets it converge in seconds.
+.option rshunt=1e12
+
 .param cx_step=0
 .param rext=338k
 .param cp=1p croute=100f cx0=500f
@@ -47,9 +52,12 @@ crdum dumtop 0 {croute}
 cstop stop 0 1p
 
 * CAPACITANCE PROBE
-* 1 A of AC into RAMP, which is held at mid-ramp by 10 GOhm, so 1/(2 pi f |V|) is its capacitance.
+* 1 A of AC into RAMP, which is held at mid-ramp by 100 MOhm, so 1/(2 pi f |V|) is its
+* capacitance. At 1 MHz the resistor adds under 0.001 fF in quadrature. With 10 GOhm the
+* node shunts that each selected path brings shifted RAMP's bias by some mV and far_reftop
+* by 0.2 fF at tt; with 100 MOhm the figures agree with the unshunted bench within 0.01 fF.
 iprobe 0 ramp dc 0 ac 1
-rprobe ramp probe_dc 10g
+rprobe ramp probe_dc 100meg
 vprobe probe_dc 0 0.15
 
 * CREF COPY

@@ -13,11 +13,13 @@ SuccessiveRampCapMeter front end, three ramps at code 20 run by the sequencer, w
 .param tclk=100n trise=2n
 .param warmup=4
 .param trelease=20n
-* At ss_cold, the slowest corner, DONE rises 3.5 cycles before tstop (+50 fF)
+* A run ends three cycles after DONE rises (RUN LENGTH below). tstop bounds a run whose
+* DONE never comes: at ss_cold, the slowest corner, DONE rises 3.5 cycles before it (+50 fF).
 .param tstop={(warmup+51)*tclk}
+.param theld={3*tclk}
 .csparam vdd_cs={vdd}
 .csparam tstop_cs={tstop}
-.csparam tlast_cs={tstop-trise}
+.csparam trise_cs={trise}
 .csparam cx_cs={cx0+cx_step}
 .csparam warmup_cs={warmup}
 
@@ -48,6 +50,13 @@ aphase [selr_d selx_d start_d] [selr_src selx_src start_src] phaseout
 .model phaseout dac_bridge out_low=0 out_high={vdd} t_rise={trise} t_fall={trise}
 aflag [done_d err_d] [done err] flagout
 .model flagout dac_bridge out_low=0 out_high={vdd} t_rise={trise} t_fall={trise}
+
+* RUN LENGTH
+* HELD follows DONE by three cycles, by which the tester has read DONE and ERR, and the
+* transient stops when it rises, which saves about 14% of a run at tt.
+aheld done_d held_d doneheld
+.model doneheld d_buffer rise_delay={theld} fall_delay=1n
+aheldout [held_d] [held] flagout
 
 * PHASE PINS (through kit buffers)
 rrst rst_src rst_in 1k
@@ -93,7 +102,9 @@ shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs 
 * XSPICE devices make ngspice cut trtol to 1. It is set back to ngspice's default of 7,
 * as in the benches without them, which saves about a sixth of the run's time.
 set xtrtol=7
-save v(ramp) v(start) v(stop) i(vdd) v(done) v(err) v(xdut.vbp)
+save v(ramp) v(start) v(stop) i(vdd) v(done) v(err) v(xdut.vbp) v(held)
+let vheld = vdd_cs/2
+stop when v(held) > $&vheld
 tran 0.5n $&tstop_cs
 
 * EDGES
@@ -155,10 +166,11 @@ meas tran crossing0 trig v(start) val=$&vmid rise=1 targ v(stop) val=$&vmid rise
 meas tran crossing1 trig v(start) val=$&vmid rise=2 targ v(stop) val=$&vmid rise=2
 meas tran crossing2 trig v(start) val=$&vmid rise=3 targ v(stop) val=$&vmid rise=3
 
-* SEQUENCER OUTCOME
+* SEQUENCER OUTCOME, at the run's end less one edge time
+let tlast = time[length(time) - 1] - trise_cs
 meas tran done_rise when v(done)=$&vmid rise=1
-meas tran done_end find v(done) at=$&tlast_cs
-meas tran err_end find v(err) at=$&tlast_cs
+meas tran done_end find v(done) at=$&tlast
+meas tran err_end find v(err) at=$&tlast
 
 * SUPPLY CURRENT (one measurement, first START to DONE)
 meas tran idd_avg avg i(vdd) from=start_rise0 to=done_rise

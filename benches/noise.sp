@@ -147,6 +147,8 @@ wrdata first_onoise.txt onoise_spectrum
 * DECISION NODE'S SLOPE AT ITS CROSSING, AT EACH PHASE'S RAMP
 * out2 decides before it has reached the slope that its gain gives a ramp, so the decision
 * stage's own noise is turned into time with the slope that out2 has when it crosses.
+* A 0.5 ns step reads the three slopes 0.5, 0.3 and 0.1% below a 0.1 ns step at tt
+* (30.62, 23.53 and 23.04 V/us against 30.78, 23.60 and 23.06) in under half the time.
 foreach k 0 1 2
   if $k = 0
     let tslope_now = $idac_v/$cphase0_v
@@ -162,7 +164,7 @@ foreach k 0 1 2
   set tend_set = "$&tend_now"
   alterparam tslope = $tslope_set
   reset
-  tran 0.1n $tend_set
+  tran 0.5n $tend_set
   meas tran tcross when v(xtcmp.out2)=$vmid rise=1
   let out2_rate = deriv(v(xtcmp.out2))
   meas tran out2_slope find out2_rate at=tcross

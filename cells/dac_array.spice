@@ -15,45 +15,57 @@ XO OUT DB steer VDD sg13_lv_pmos w=1u l=0.2u     ; wide and short for a low VSG 
 XD VSS D steer VDD sg13_lv_pmos w=1u l=0.2u      ; equal to XO so the steering node holds when the bit flips
 .ends dac_unit
 
+* A dummy has a unit's outline with each source strip's three gates drawn as one 30.6 um
+* gate over the 0.3 um gaps, so it holds six devices in place of thirteen. Every gate and
+* the left strip's top are on VDD and both pair drains on VSS, as in the layout.
+.subckt dac_dummy VDD VSS
+XS1 jump VDD VDD VDD sg13_lv_pmos w=0.6u l=30.6u    ; left strip, VDD to the jumper
+XS2 bridge VDD jump VDD sg13_lv_pmos w=0.6u l=30.6u ; right strip, up to the bridge
+XS3 casc VDD bridge VDD sg13_lv_pmos w=0.6u l=30.6u ; middle strip, down to the cascode
+XC steer VDD casc VDD sg13_lv_pmos w=0.6u l=1u
+XO VSS VDD steer VDD sg13_lv_pmos w=1u l=0.2u
+XD VSS VDD steer VDD sg13_lv_pmos w=1u l=0.2u
+.ends dac_dummy
+
 .subckt dac_array VDD VSS VBP VBPC D4 D3 D2 D1 D0 DB4 DB3 DB2 DB1 DB0 OUT
 
 * DUMMY RING (32 units around the 3 x 11 core)
-XRING0 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING1 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING2 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING3 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING4 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING5 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING6 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING7 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING8 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING9 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING10 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING11 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING12 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING13 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING14 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING15 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING16 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING17 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING18 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING19 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING20 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING21 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING22 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING23 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING24 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING25 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING26 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING27 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING28 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING29 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING30 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XRING31 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XRING0 VDD VSS dac_dummy
+XRING1 VDD VSS dac_dummy
+XRING2 VDD VSS dac_dummy
+XRING3 VDD VSS dac_dummy
+XRING4 VDD VSS dac_dummy
+XRING5 VDD VSS dac_dummy
+XRING6 VDD VSS dac_dummy
+XRING7 VDD VSS dac_dummy
+XRING8 VDD VSS dac_dummy
+XRING9 VDD VSS dac_dummy
+XRING10 VDD VSS dac_dummy
+XRING11 VDD VSS dac_dummy
+XRING12 VDD VSS dac_dummy
+XRING13 VDD VSS dac_dummy
+XRING14 VDD VSS dac_dummy
+XRING15 VDD VSS dac_dummy
+XRING16 VDD VSS dac_dummy
+XRING17 VDD VSS dac_dummy
+XRING18 VDD VSS dac_dummy
+XRING19 VDD VSS dac_dummy
+XRING20 VDD VSS dac_dummy
+XRING21 VDD VSS dac_dummy
+XRING22 VDD VSS dac_dummy
+XRING23 VDD VSS dac_dummy
+XRING24 VDD VSS dac_dummy
+XRING25 VDD VSS dac_dummy
+XRING26 VDD VSS dac_dummy
+XRING27 VDD VSS dac_dummy
+XRING28 VDD VSS dac_dummy
+XRING29 VDD VSS dac_dummy
+XRING30 VDD VSS dac_dummy
+XRING31 VDD VSS dac_dummy
 
 * CORE DUMMIES (both ends of the centre row)
-XFILL0 VDD VSS VDD VDD VDD VDD VSS dac_unit
-XFILL1 VDD VSS VDD VDD VDD VDD VSS dac_unit
+XFILL0 VDD VSS dac_dummy
+XFILL1 VDD VSS dac_dummy
 
 * BIT 4
 XB4U0 VDD VSS VBP VBPC D4 DB4 OUT dac_unit

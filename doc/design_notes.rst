@@ -729,10 +729,40 @@ Benches stalled at ss_cold
    210 s and the switches bench 104 s.
 
 CI time with the nine-segment array
-   The array has 13 devices a unit where it had 6, so a co-simulated front-end
-   run takes about 250 s of CPU against about 100 s, and the 45 front-end runs
-   of the configuration took the clean-clone CI of commit 4334b35 to
-   80 minutes. The ring dummies carry 442 of the array's 845 devices while they
-   only shape their neighbours. Drawing each dummy's three source strips as one
-   gate each would halve its device count; that is not yet done.
+   A unit has 12 devices where it had 5, so a co-simulated front-end run took
+   about 250 s of CPU against about 100 s, and the 45 front-end runs of the
+   configuration took the clean-clone CI of commit 4334b35 to 80 minutes. In
+   one front-end run at tt, ngspice's rusage gave 206 of the transient's 238 s
+   to loading the devices (15688 time points, 2.7 iterations each), so the time
+   follows the device count and the time points. The changes, each checked with
+   one run against the same run before it:
 
+   - Dummies: the 34 dummies held 408 of the array's 780 devices while they only
+     shape their neighbours. Each is now drawn with its three gate rows as one
+     that covers the 0.3 um gaps (cell ``dac_dummy``, one 0.6 x 30.6 um device a
+     strip, six devices), which leaves 576. DRC and LVS are clean. A front-end
+     run at tt (+50 fF, extracted) takes 195 s against 242 s, and dC reads
+     -0.0722 fF against -0.0637 fF (schematic array: -0.0730 fF).
+   - Run length: the transient stops three cycles after DONE rises, through a
+     node HELD that follows DONE by 300 ns, where it ran to a fixed stop that the
+     slowest corner needs. The same run takes 168 s and reads the same dC.
+   - Bigger time steps were tried and dropped: at a 1 ns step a run at tt took
+     193 s with dC 0.008 fF lower, but the runs at ss_cold (+50 fF) and at ff_hot
+     (mismatch sample 2) stopped with a time step too small at VREF as the
+     comparator switched; at 2 ns so did the run at tt. The step stays 0.5 ns.
+     KLU in place of the default solver saved 5%, and KLU breaks .noise.
+   - farnets: the operating point at ss_cold fell back to gmin stepping for
+     about 7 minutes a run. With the node shunt it takes seconds, but the shunts
+     that each selected path brings moved RAMP's bias through the 10 GOhm probe
+     resistor by some mV and far_reftop by -0.20 fF at tt. The probe resistor is
+     now 100 MOhm, which adds under 0.001 fF in quadrature at 1 MHz; far_reftop
+     and far_cx then agree with the unshunted bench within 0.01 fF at all three
+     corners (+50 fF).
+   - noise: its three transients of the test comparator at a 0.1 ns step took
+     about 150 s each at tt, since they carry both arrays. At 0.5 ns they take
+     about 55 s and read out2's slopes 0.5, 0.3 and 0.1% lower; the bench takes
+     309 s at tt and reads 1.1514 fF.
+   - switches: the shunt of commit 28b9f2d takes its run at ss_cold to 67 s,
+     which also serves the ``select_gates_narrow`` fault.
+
+   The figures for CI are in the README.

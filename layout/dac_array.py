@@ -119,8 +119,9 @@ def poly_contact(cell, x, y):
 # The source runs down the left strip from VDD at the top (XS1 to XS3), crosses to the right
 # strip's foot on the jumper, climbs it (XS4 to XS6), crosses on the active bridge and comes
 # down the middle strip (XS7 to XS9) into the cascode, the steering node and the pair.
-def unit_devices(library):
-    cell = library.new_cell("dac_unit_devices")
+def unit_devices(library, name="dac_unit_devices", merged=False):
+    """A unit's devices. merged: a dummy's, with each strip's three source gates drawn as one."""
+    cell = library.new_cell(name)
     left, middle, right = STRIPS
 
     # source strips
@@ -133,8 +134,11 @@ def unit_devices(library):
     square(cell, CONT, left, VDD_CONTACT_Y, CONTACT)
     box(cell, METAL1, left - 0.11, VDD_CONTACT_Y - 0.13, left + 0.11, PITCH_Y + RAIL[0] + 0.10)
 
-    # source gates: three rows across the strips, joined by a spine on either side
-    for bottom, top in SOURCE_ROWS:
+    # source gates: three rows across the strips, joined by a spine on either side. A dummy's
+    # rows also cover the 0.3 um gaps between them: its outline and its neighbours' surroundings
+    # stay those of a unit, with one device a strip in place of three.
+    rows = [(SOURCE_ROWS[0][0], SOURCE_ROWS[-1][1])] if merged else SOURCE_ROWS
+    for bottom, top in rows:
         box(cell, POLY, AXIS - SPINE - 0.15, bottom, AXIS + SPINE + 0.15, top)
     for side in (-1, 1):
         spine = AXIS + side * SPINE
@@ -216,6 +220,7 @@ def floorplan():
 def build():
     library = gdstk.Library("dac_array", unit=1e-6, precision=1e-9)
     devices = unit_devices(library)
+    dummy_devices = unit_devices(library, "dac_dummy_devices", merged=True)
     top = library.new_cell("dac_array")
     plan = floorplan()
     width = COLUMNS * PITCH_X
@@ -226,7 +231,7 @@ def build():
     holes = []
     for (row, column), bit in plan.items():
         left, base = column * PITCH_X, base_of[row]
-        top.add(gdstk.Reference(devices, (left, base)))
+        top.add(gdstk.Reference(devices if bit is not None else dummy_devices, (left, base)))
         via_stack(top, left + PLANE_TIE_X, base + (RAIL[0] + RAIL[1]) / 2, (VIA1, VIA2), (0.60, 0.26))
         if bit is None:
             dummy_unit(top, left, base)

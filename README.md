@@ -34,7 +34,7 @@ The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage ca
 | Cell | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | wide-swing PMOS cascode mirror set by R_ext at REF (1.34 uA at tt with 338 kOhm), its main device 27 unit widths in nine 10 um segments as in the DAC unit; 6 pF MOS capacitor and a straight 140 kOhm rhigh filter on VBP, referred to VDD, which with the units' gates gives tau of about 3 us; VBPC from a 4 x 10 um diode fed by an uncascoded copy of REF; VBPCMP diode for the comparator |
-| dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit; unit: nine 0.6 x 10 um PMOS source segments in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
+| dac_array | cells/dac_array.spice, layout/dac_array.py | 31 unit cells, each its own instance, in a ring of 32 dummy units with 2 more beside the centre unit (a dummy has one 30.6 um gate a strip, 6 devices against a unit's 12); unit: nine 0.6 x 10 um PMOS source segments in series, 0.6 x 1 um cascode, 1 x 0.2 um steering pair; 50 nA at tt; drawn and extracted |
 | dac_drive | cells/dac_drive.spice | NAND3 and inverter per bit, with a pass gate for DB, make-before-break into the drawn bit lines; a stop latch holds every bit dumped from the first STOP until START falls |
 | switches | cells/switches.spice | transmission-gate selects (2.2 um NMOS, 3.8 um PMOS for charge cancellation), 0.3 um far-side resets to the level node, ramp reset (3.3 um NMOS, 5.7 um PMOS), local gates, Cref 18.2 x 18.2 um cap_cmim |
 | comparator | cells/comparator.spice | band-limited first stage: PMOS pair 34/0.5 um on a 10 uA tail, NMOS diode loads, 0.5 uA bleeds and a 17 x 17 um cap_cmim across out1 and out1b (gain 2, tau 16 ns at tt); decision stage of 0.6 x load-current copies meeting at out2, with a 2.5 x 2.5 um cap_cmim there; four inverters to STOP (1 pF pin) and STOPI |
@@ -154,6 +154,7 @@ Open items, and every part of the specification not yet built, are listed in `si
 The array is drawn by `layout/dac_array.py` (gdstk, devices drawn on the kit's layers) into build/gds/dac_array.gds, which is never committed; `layout/plot_dac_array.py` draws the picture above.
 Each unit is three strips, 4.4 x 35.6 um, with three 10 um source segments in each. The middle strip lies on the steering pair's axis and ends in the cascode and the pair.
 The units sit on a 13 x 5 grid, a 3 x 11 core inside a complete ring of dummy units whose gates are tied to VDD.
+A dummy has a unit's outline, but its three gate rows are drawn as one that also covers the 0.3 um gaps between them, so each strip is one 0.6 x 30.6 um device; the array holds 576 devices where it would hold 780 with dummies drawn as units.
 Each bit's units are placed common-centroid about the array's centre, with bit 0 at the centre:
 
 ```
