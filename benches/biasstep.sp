@@ -7,7 +7,7 @@ Bias loop step response: a small current step at REF, array at code 20
 
 * NODE SHUNT
 * At ss_cold the transient ran over 14 minutes without finishing with the nine-segment array.
-* 1 TOhm from every node to ground lets it finish in about 4 minutes and takes a few pA.
+* 1 TOhm from every node to ground lets it finish and takes a few pA.
 .option rshunt=1e12
 
 VSUP vdd 0 {vdd}
@@ -23,8 +23,10 @@ RSTEP ref ref_step 10meg
 CSTEP ref_step 0 10f
 
 .control
+* At a 10 ns step the three corners read the same overshoots as at 2 ns (0 and 0%, 0 and
+* 1.028%, 0 and 0%) in a fifth of the time; the step's 10 ns edge is a breakpoint.
 save v(ref) v(xbias.main2)
-tran 2n 40u
+tran 10n 40u
 
 * OVERSHOOT OF REF AND OF THE CASCODE NODE
 * Each excursion is measured from its value before the step; a ringing loop overshoots

@@ -38,19 +38,8 @@ VOUTR outr 0 0.35
 * (a few pA in all) lets Newton converge at ss_cold; with full-swing bit steps and no shunt
 * every point falls back to gmin stepping there. The integer points are the codes.
 .option rshunt=1e12
-.func bitof(n, w) = {floor(n/w) - 2*floor(n/(2*w))}
-.func level(c, w) = {(1 - (c - floor(c)))*bitof(floor(c), w) + (c - floor(c))*bitof(floor(c) + 1, w)}
 VCODE code 0 0
-BD4 d4 0 V = {vdd}*level(v(code), 16)
-BD3 d3 0 V = {vdd}*level(v(code), 8)
-BD2 d2 0 V = {vdd}*level(v(code), 4)
-BD1 d1 0 V = {vdd}*level(v(code), 2)
-BD0 d0 0 V = {vdd}*level(v(code), 1)
-BDB4 db4 0 V = {vdd} - v(d4)
-BDB3 db3 0 V = {vdd} - v(d3)
-BDB2 db2 0 V = {vdd} - v(d2)
-BDB1 db1 0 V = {vdd} - v(d1)
-BDB0 db0 0 V = {vdd} - v(d0)
+.include code_bits.inc
 
 .control
 save i(vout) v(vbp) v(vbpc) @n.xbias.xn2.nsg13_lv_nmos[vdss] @n.xbias.xpb.nsg13_lv_pmos[ids] v(xdut.xb0u0.casc) v(xdut.xb0u0.s8) v(xdut.xb0u0.steer)

@@ -128,35 +128,17 @@ meas tran ramp_peak max v(ramp)
 * swung, so the means start 5 ns after the edge. They end before RAMP has risen far,
 * because RAMP couples to VBPC and through it to VBP by a voltage that follows RAMP alone.
 let vbp_step_uv = 0
-let early = start_rise0 - 25e-9
-let late = start_rise0 - 5e-9
-meas tran vbp_before0 avg v(xdut.vbp) from=$&early to=$&late
-let early = start_rise0 + 5e-9
-let late = start_rise0 + 25e-9
-meas tran vbp_after0 avg v(xdut.vbp) from=$&early to=$&late
-let step = abs(vbp_after0 - vbp_before0)*1e6
-if step gt vbp_step_uv
-  let vbp_step_uv = step
-end
-let early = start_rise1 - 25e-9
-let late = start_rise1 - 5e-9
-meas tran vbp_before1 avg v(xdut.vbp) from=$&early to=$&late
-let early = start_rise1 + 5e-9
-let late = start_rise1 + 25e-9
-meas tran vbp_after1 avg v(xdut.vbp) from=$&early to=$&late
-let step = abs(vbp_after1 - vbp_before1)*1e6
-if step gt vbp_step_uv
-  let vbp_step_uv = step
-end
-let early = start_rise2 - 25e-9
-let late = start_rise2 - 5e-9
-meas tran vbp_before2 avg v(xdut.vbp) from=$&early to=$&late
-let early = start_rise2 + 5e-9
-let late = start_rise2 + 25e-9
-meas tran vbp_after2 avg v(xdut.vbp) from=$&early to=$&late
-let step = abs(vbp_after2 - vbp_before2)*1e6
-if step gt vbp_step_uv
-  let vbp_step_uv = step
+foreach k 0 1 2
+  let early = start_rise$k - 25e-9
+  let late = start_rise$k - 5e-9
+  meas tran vbp_before$k avg v(xdut.vbp) from=$&early to=$&late
+  let early = start_rise$k + 5e-9
+  let late = start_rise$k + 25e-9
+  meas tran vbp_after$k avg v(xdut.vbp) from=$&early to=$&late
+  let step = abs(vbp_after$k - vbp_before$k)*1e6
+  if step gt vbp_step_uv
+    let vbp_step_uv = step
+  end
 end
 print vbp_step_uv
 

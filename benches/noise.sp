@@ -122,7 +122,13 @@ setplot previous
 wrdata vbp_noise.txt onoise_spectrum
 
 * COMPARATOR TRIP VOLTAGE, DECISION NODE AT MID-RAIL
-dc vinp 0.15 0.45 50u
+* A sweep in 1 mV steps finds the trip, and one in 10 uV steps over 4 mV around it reads it
+* (700 points in place of 6000 at 50 uV).
+dc vinp 0.15 0.45 1m
+meas dc trip_coarse when v(xcmp.out2)=$vmid rise=1
+let fine_from = trip_coarse - 2m
+let fine_to = trip_coarse + 2m
+dc vinp $&fine_from $&fine_to 10u
 meas dc trip_v when v(xcmp.out2)=$vmid rise=1
 let trip_offset_mv = (trip_v - 0.3)*1e3
 print trip_offset_mv

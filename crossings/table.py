@@ -32,6 +32,7 @@ CASES = {
 # Every bench runs once at nominal devices, so --samples 0 leaves out the rows with mismatch samples.
 BENCHES = {
     "switches": [],
+    "drive": [],
     "cmpdelay": [],
     "startup": [],
     "dac": [],
@@ -47,7 +48,7 @@ MENDED = [
     "and a second ramp began in phase 0, so the front end gave two STOP edges in one phase and no dC.",
     "A stop latch in dac_drive now holds every bit dumped from the first STOP until START falls. "
     "The case is kept as the row dc_error_ff_low_supply (ff_hot at 1.08 V, +50 fF), and the latch itself "
-    "as drive_stop_held on the switches bench.",
+    "as drive_stop_held on the drive bench.",
 ]
 
 SUMMARY_FIGURES = re.compile(r"\w+=[^,\s]+(, \w+=[^,\s]+)*( and \d+ more)?")
@@ -344,7 +345,7 @@ def write(runs):
         "Runs",
         "----",
         "",
-        "The benches are switches, cmpdelay, startup, dac and noise as they stand, and frontend and farnets at a MEMS step of +50 fF (``--at cx_step=50f``).",
+        "The benches are switches, drive, cmpdelay, startup, dac and noise as they stand, and frontend and farnets at a MEMS step of +50 fF (``--at cx_step=50f``).",
         "Every bench runs once, at nominal devices (``--samples 0``), so the rows with mismatch samples are left out of the runs.",
         "Each run is one ``signoff sim`` on one core, with one ngspice thread and signoff's fixed seed.",
         "``make crossings`` calls crossings/run.sh, which keeps two runs going at once (CROSSING_JOBS) and then calls crossings/table.py to write this file.",

@@ -762,7 +762,21 @@ CI time with the nine-segment array
      about 150 s each at tt, since they carry both arrays. At 0.5 ns they take
      about 55 s and read out2's slopes 0.5, 0.3 and 0.1% lower; the bench takes
      309 s at tt and reads 1.1514 fF.
-   - switches: the shunt of commit 28b9f2d takes its run at ss_cold to 67 s,
-     which also serves the ``select_gates_narrow`` fault.
+   - switches: the shunt of commit 28b9f2d takes its run at ss_cold to 67 s.
+     The drive's rows then still carried the array into every run of the bench,
+     the ten mismatch draws of ``switch_leak`` and the ``select_gates_narrow``
+     fault's runs included (78 s each in the CI run of commit 48744e1). The drive
+     and its array are now a bench of their own, ``drive``, with the three drive
+     rows; ``switches`` keeps the select network alone and no longer needs the
+     shunt. At the three corners the overlaps read 183.4, 297.3 and 123.5 ps at
+     START and 75.0, 160.0 and 39.7 ps at STOP, within 1 ps of the joint bench,
+     and each bench takes about 32 s.
+   - biasstep: at a 10 ns step in place of 2 ns the three corners read the same
+     overshoots (0 and 0%, 0 and 1.028%, 0 and 0%) in about 35 s against 146 s.
+   - noise: the trip sweep went from 0.15 to 0.45 V in 50 uV steps, 6000
+     operating points with both arrays. A sweep in 1 mV steps and one in 10 uV
+     steps over 4 mV around its trip read the same trip offsets (+0.502, +1.299
+     and -0.429 mV at tt, ss_cold and ff_hot) and the same noise at the three
+     corners (1.1514, 0.959 and 1.3162 fF).
 
    The figures for CI are in the README.

@@ -17,19 +17,8 @@ vout out 0 0
 * scratch at each code takes gmin stepping with the nine-segment units. The shunt at OUT
 * takes 1 pS from the current into VOUT, which is put back below.
 .option rshunt=1e12
-.func bitof(n, w) = {floor(n/w) - 2*floor(n/(2*w))}
-.func level(c, w) = {(1 - (c - floor(c)))*bitof(floor(c), w) + (c - floor(c))*bitof(floor(c) + 1, w)}
 vcode code 0 1
-bd4 d4 0 V = {vdd}*level(v(code), 16)
-bd3 d3 0 V = {vdd}*level(v(code), 8)
-bd2 d2 0 V = {vdd}*level(v(code), 4)
-bd1 d1 0 V = {vdd}*level(v(code), 2)
-bd0 d0 0 V = {vdd}*level(v(code), 1)
-bdb4 db4 0 V = {vdd} - v(d4)
-bdb3 db3 0 V = {vdd} - v(d3)
-bdb2 db2 0 V = {vdd} - v(d2)
-bdb1 db1 0 V = {vdd} - v(d1)
-bdb0 db0 0 V = {vdd} - v(d0)
+.include ../code_bits.inc
 
 .control
 save i(vout)

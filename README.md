@@ -65,7 +65,7 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4334b35, in which all 41 rows were met at every corner and `signoff/dac_array.toml` ended SIGNOFF PASS; the capmeter configuration ended SIGNOFF FAIL only because the `bias_filter_long` patch no longer applied to the bias cell (regenerated in commit 59fcd42, and caught at all three corners on a patched copy: 123, 134 and 89 us of settling on the extracted array).
 The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
-The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, noise, startup, biasstep, dac, switches, model); the other blocks are schematics with estimated wire loads between them.
+The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, farnets, noise, startup, biasstep, dac, drive, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
 The dnl and inl rows run 20 fixed-seed mismatch samples at each corner, and the front end's mismatch rows 5 samples at each corner and step.
 The datasheet (doc/datasheet.rst) carries the error budget, the noise with averaging and Cref's tolerance.
@@ -103,9 +103,9 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | far-net mismatch inside switches | at most 0.3 fF | 0.0008 | 0.0022 | 0.0008 | switches |
 | select and reset on-resistance | at most 2 kOhm | 580 | 1246 | 434 | switches |
 | spread of the Cref phase's leakage less the Cx phase's, 10 draws | at most 0.1 nA rms | | | 0.047 | switches |
-| drive overlap at START (make before break) | at least 0 ps | 183 | 296 | 123 | switches |
-| drive overlap at STOP (make before break) | at least 0 ps | 75 | 160 | 40 | switches |
-| D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | 0.000001 | 0.0009 | switches |
+| drive overlap at START (make before break) | at least 0 ps | 183 | 296 | 123 | drive |
+| drive overlap at STOP (make before break) | at least 0 ps | 75 | 160 | 40 | drive |
+| D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | 0.000001 | 0.0009 | drive |
 | RAMP's peak in a measurement | at most 0.35 V | 0.331 | 0.330 | 0.332 | frontend |
 | comparator tail VSD less VDsat, RAMP at 0, 0.3 and 0.35 V | at least 50 mV | 400 | 234 | 576 | cmpdelay |
 | comparator kickback at VREF through 1 kOhm | at most 1 mV | 0.044 | 0.042 | 0.042 | cmpdelay |
