@@ -780,3 +780,20 @@ CI time with the nine-segment array
      corners (1.1514, 0.959 and 1.3162 fF).
 
    The figures for CI are in the README.
+
+DAC cascode margin at 85 C and 1.08 V
+   ``make crossings`` on commit 1790f13, the first crossing runs with the
+   nine-segment unit, gives the unit cascode 11.9 mV below saturation at ff,
+   85 C and 1.08 V, and 23.0 mV of margin at ss, 85 C and 1.08 V, against the
+   50 mV budget (dac bench, code 31, OUT at 0.35 V). The source keeps 181 and
+   113 mV there, and at ss_cold (1.08 V) the source has 81 mV and the cascode
+   100 mV. VBPC is a PMOS diode stack from VDD, so the cascode node sits a
+   fixed VSG difference below VDD: the source margin does not move with the
+   supply, and all of the 240 mV between 1.32 and 1.08 V comes off the cascode,
+   whose steering node follows OUT. No fixed shift of VBPC mends both: the
+   cascode needs about 62 mV more at ff and 85 C, and the source can give only
+   31 mV at ss_cold. The way out is a VBPC that follows ground, so that the
+   supply falls on the source, which has the spare at 85 C; it is not tried
+   yet and the row stands in signoff/pending. In a measurement at code 20 RAMP
+   peaks at 0.33 V, 20 mV below the row's OUT, and dC at ff, 85 C and 1.08 V
+   reads -0.14 fF (dc_error_ff_low_supply).

@@ -131,6 +131,7 @@ CLK (10 MHz) reaches the sequencer through a kit buffer, its outputs reach the p
 A tester model in the bench's wrapper (benches/cosim/frontend_cosim.sv) releases RST_N at 20 ns and raises GO for one cycle once READY is high.
 The warm-up is set to 4 cycles in place of the product's 1024, and the run starts from its operating point with the bias settled, since the start-up row covers the settling after power-up.
 Every run compiles the RTL with iverilog in its own run folder, and the tester's intervals are measured from START to STOP at the IP's pins.
+A run ends three cycles after DONE rises, once the tester has read DONE and ERR, or at a fixed stop that the slowest corner needs if DONE never comes.
 
 Against the earlier PWL phases, the sequencer runs the phases closer together (1.3 to 1.6 us from START to START, against 2.6 us), because START now falls 2 to 3 cycles after STOP.
 That moved the dC error at tt and +50 fF from +0.20 to +0.32 fF and the supply current from 38.1 to 41.3 uA; the PWL bench with its phases 1.3 us apart gave +0.351 fF and 41.7 uA, so both moves follow the shorter phases and not the co-simulation (`signoff sim ... frontend --corner tt --at cx_step=50f` on both decks, working tree).
@@ -171,9 +172,9 @@ VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each 
 | Item | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
-| LVS, Magic and netgen | match, 780 devices and 15 ports |
+| LVS, Magic and netgen | match, 576 devices and 15 ports |
 | area | 12848 um2, 71.2 x 180.5 um |
-| wiring capacitance (extracted, capacitance only) | 965 fF in all; OUT 47 fF, VBP 474 fF, bit lines 9 to 70 fF |
+| wiring capacitance (extracted, capacitance only) | 964 fF in all; OUT 47 fF, VBP 474 fF, bit lines 9 to 70 fF |
 | bit-line coupling, worst \|C(D_k, X) - C(DB_k, X)\| for X = VBP, VBPC | 0.0016 fF (at most 0.05) |
 | dnl on the extracted array, worst of 20 samples at tt, ss_cold, ff_hot (capmeter configuration, CI run of 4334b35) | 0.027, 0.032, 0.025 LSB |
 | planted fault `dac_out_via_missing` (one bit-3 unit's Via1 to OUT left out) | caught by lvs |
