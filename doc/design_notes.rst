@@ -779,7 +779,11 @@ CI time with the nine-segment array
      and -0.429 mV at tt, ss_cold and ff_hot) and the same noise at the three
      corners (1.1514, 0.959 and 1.3162 fF).
 
-   The figures for CI are in the README.
+   The clean-clone CI run of commit 48744e1 (dummies, run length, farnets and
+   the noise step) took 31.2 min (1870 s), and that of commit 93c05fe, with the
+   drive bench, biasstep's step and the trip sweeps as well, 28.6 min (1718 s):
+   1623 s for the capmeter rows, 45 s for its faults. The front end's 45 runs
+   took 9937 s of the rows' 12865 s of run time.
 
 DAC cascode margin at 85 C and 1.08 V
    ``make crossings`` on commit 1790f13, the first crossing runs with the

@@ -289,12 +289,12 @@ to 2.0 V/us.
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
 Corner   Worst error (fF)  At code, step (fF)  Code 20, -100 fF  Code 20, +100 fF  Leakage, worst (fF)  Leakage in t1, code 4 (ns)  Noise per ramp (fF rms)  Noise of dC, code 20 (fF rms)
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
-tt       -0.363            31, +100            +0.243            -0.292            -0.0000              -0.226                      0.98 to 1.23             1.61
-ss_cold  +0.128            26, -100            +0.024            -0.037            -0.0000              -0.084                      0.85 to 1.04             1.29
+tt       -0.363            31, +100            +0.243            -0.293            -0.0000              -0.226                      0.98 to 1.23             1.61
+ss_cold  +0.133            26, -100            +0.029            -0.032            +0.0000              -0.084                      0.85 to 1.04             1.29
 ff_hot   -0.889            29, +100            +0.192            -0.756            +0.0007              +10.087                     1.05 to 1.38             1.90
 =======  ================  ==================  ================  ================  ===================  ==========================  =======================  =============================
 
-The sweep is ``make model-sweep`` on commit 4334b35 (model, from block runs
+The sweep is ``make model-sweep`` on commit 1790f13 (model, from block runs
 with the DAC array extracted). The noise of dC in this table is at step 0, and
 the noise per ramp is phase 1's over every code and step. The modelled error
 stays under 1 fF, inside the 4 fF limit and the 1.5 fF stretch. It is largest

@@ -63,7 +63,7 @@ Without it, 100 fF of MEMS routing reads as +99.9 fF of dC error at tt (frontend
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 4334b35, in which all 41 rows were met at every corner and `signoff/dac_array.toml` ended SIGNOFF PASS; the capmeter configuration ended SIGNOFF FAIL only because the `bias_filter_long` patch no longer applied to the bias cell (regenerated in commit 59fcd42, and caught at all three corners on a patched copy: 123, 134 and 89 us of settling on the extracted array).
+Every figure below comes from `signoff run signoff/capmeter.toml` in the clean-clone CI run of commit 93c05fe, which ended SIGNOFF PASS with all 41 rows met at every corner and all four planted faults caught; `signoff/dac_array.toml` ended SIGNOFF PASS in the same run.
 The frontend bench takes its phases from the sequencer's RTL through d_cosim at every corner.
 The DAC array is simulated as extracted from its layout in every bench that holds it (frontend, farnets, noise, startup, biasstep, dac, drive, model); the other blocks are schematics with estimated wire loads between them.
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis).
@@ -72,14 +72,14 @@ The datasheet (doc/datasheet.rst) carries the error budget, the noise with avera
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| dC error, -50 / 0 / +50 fF | within 4 fF | +0.053 / +0.001 / -0.064 | +0.128 / +0.068 / -0.006 | -0.005 / -0.077 / -0.155 | frontend | extracted array |
+| dC error, -50 / 0 / +50 fF | within 4 fF | +0.052 / -0.001 / -0.072 | +0.128 / +0.068 / -0.006 | -0.005 / -0.077 / -0.154 | frontend | extracted array |
 | supply current of the whole IP, code 20, one measurement | at most 45 uA | 29.8 (analog 21.4, sequencer 8.4) | | | supply | extracted array; routed sequencer, typical Liberty |
-| capacitance noise per ramp, worst phase | at most 1.5 fF rms | 1.151 | 0.958 | 1.318 | noise | extracted array, estimate |
+| capacitance noise per ramp, worst phase | at most 1.5 fF rms | 1.151 | 0.959 | 1.316 | noise | extracted array, estimate |
 | bias start-up settling | at most 50 us | 28.0 | 34.0 | 22.9 | startup | extracted array |
-| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.027 | 0.032 | 0.025 | dac | extracted array |
-| DAC INL, worst of 20 samples | within 0.75 LSB | 0.021 | 0.023 | 0.019 | dac | extracted array |
+| DAC DNL, worst of 20 samples | within 0.5 LSB | 0.035 | 0.040 | 0.031 | dac | extracted array |
+| DAC INL, worst of 20 samples | within 0.75 LSB | 0.017 | 0.020 | 0.016 | dac | extracted array |
 | comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.75 | 2.15 | 1.69 | cmpdelay | schematic |
-| model less transistors, dC at +50 fF | within 1.5 fF | -0.078 | | | model | model; extracted array |
+| model less transistors, dC at +50 fF | within 1.5 fF | -0.070 | | | model | model; extracted array |
 | sequencer testbench failures | none | 0 | | | seqbench | RTL |
 | sequencer outputs unknown after reset | none | 0 | | | seqreset | RTL |
 | sequencer setup slack, slow / fast | at least 0 ns | 8.90 / 9.54 | | | seqflow | routed |
@@ -92,18 +92,18 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.220 | +0.294 | -0.387 | frontend |
-| dC error under mismatch at ff, 85 C and 1.08 V, worst of 5 samples at +50 fF | within 4 fF | | | -0.548 | frontend |
-| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | -0.141 | frontend |
-| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -1.51, -1.34, -1.35 | | | model |
+| dC error under mismatch, worst of 5 samples at -50 and +50 fF | within 4 fF | +0.210 | +0.331 | -0.253 | frontend |
+| dC error under mismatch at ff, 85 C and 1.08 V, worst of 5 samples at +50 fF | within 4 fF | | | -0.332 | frontend |
+| dC error at ff, 85 C and 1.08 V, +50 fF | within 4 fF | | | -0.140 | frontend |
+| model's t0, t1, t2 less the transistors' at +50 fF | within 2 ns | -1.52, -1.34, -1.35 | | | model |
 | VBP's step at START, 20 ns means | at most 13 uV | 0.9 | 0.9 | 0.9 | frontend |
-| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | +0.002 | -0.008 | -0.005 | farnets |
-| far net CX less Cx, against DUMTOP | within 0.3 fF | +0.003 | -0.011 | -0.005 | farnets |
+| far net REFTOP less Cref, against DUMTOP | within 0.3 fF | +0.003 | -0.001 | -0.004 | farnets |
+| far net CX less Cx, against DUMTOP | within 0.3 fF | -0.006 | -0.001 | -0.006 | farnets |
 | Cref from the circuit's capacitor less a copy's AC value | within 0.05 fF | 0.0000 | -0.0004 | 0.0000 | farnets |
 | far-net mismatch inside switches | at most 0.3 fF | 0.0008 | 0.0022 | 0.0008 | switches |
 | select and reset on-resistance | at most 2 kOhm | 580 | 1246 | 434 | switches |
 | spread of the Cref phase's leakage less the Cx phase's, 10 draws | at most 0.1 nA rms | | | 0.047 | switches |
-| drive overlap at START (make before break) | at least 0 ps | 183 | 296 | 123 | drive |
+| drive overlap at START (make before break) | at least 0 ps | 183 | 297 | 124 | drive |
 | drive overlap at STOP (make before break) | at least 0 ps | 75 | 160 | 40 | drive |
 | D lines after STOPI falls back, START high | at most 100 mV | 0.00002 | 0.000001 | 0.0009 | drive |
 | RAMP's peak in a measurement | at most 0.35 V | 0.331 | 0.330 | 0.332 | frontend |
@@ -115,14 +115,14 @@ Rows of our own, from the design reviews' budgets and from the crossing runs:
 | array current at code 20 after start-up | 650 to 1500 nA | 995 | 771 | 1214 | startup |
 | bias loop overshoot after a 2% step at REF, REF and cascode node | at most 5% | 0 / 0 | 0 / 1.0 | 0 / 0 | biasstep |
 
-The planted faults are `comparator_copies_long` (the decision copies ten times as long, aimed at cmp_delay_change), `bias_filter_long` (the filter resistor ten times as long, aimed at bias_startup; a patched copy gave 83.5 us at ff_hot on the schematic array), `select_gates_narrow` (aimed at switch_ron; it moves the model's Ron and lag terms), `err_on_stuck_stop` (aimed at sequencer_bench) and `dac_out_via_missing` (aimed at the array's LVS); in the CI run of commit 4334b35 the other four were caught, `select_gates_narrow` with Ron of 6.4, 16.8 and 4.4 kOhm at tt, ss_cold and ff_hot.
+The planted faults are `comparator_copies_long` (the decision copies ten times as long, aimed at cmp_delay_change), `bias_filter_long` (the filter resistor ten times as long, aimed at bias_startup), `select_gates_narrow` (aimed at switch_ron; it moves the model's Ron and lag terms), `err_on_stuck_stop` (aimed at sequencer_bench) and `dac_out_via_missing` (aimed at the array's LVS); in the CI run of commit 93c05fe all five were caught, `bias_filter_long` with 122.7, 134.1 and 88.5 us of settling at tt, ss_cold and ff_hot on the extracted array and `select_gates_narrow` with Ron of 6.4, 16.8 and 4.4 kOhm.
 
 At tt the ramps take t0 = 430.5 ns, t1 = 582.6 ns and t2 = 597.8 ns at +50 fF (frontend, extracted array).
 The noise terms at ff_hot, the worst corner, are 0.32 fF reset kT/C, 0.77 fF DAC current, 0.15 fF bias filter and 1.00 fF comparator in phase 2, which leaves 0.18 fF against the limit.
 The comparator's noise is read at its decision node and referred to its input, with the decision stage's share scaled by how much slower than its gain predicts out2 crosses; a seeded transient check (`make noise-check` on commit fccdc53, 64 seeds at tt) gave 0.765 fF (90% interval 0.669 to 0.898 fF) against 0.812 fF from that estimate.
-The extracted array's dC at tt and +50 fF is within 0.010 fF of the schematic array's (-0.0637 against -0.0730 fF, `signoff sim signoff/capmeter.toml frontend --corner tt --at cx_step=50f`, with and without `--schematic`, commit 29a8f99's tree).
+The extracted array's dC at tt and +50 fF is within 0.003 fF of the schematic array's (-0.0722 against -0.0749 fF, `signoff sim signoff/capmeter.toml frontend --corner tt --at cx_step=50f`, with and without `--schematic`, commit 1790f13's tree).
 
-`make mismatch` ran 30 fixed-seed draws of the whole front end at +50 fF with the extracted array (doc/mismatch.rst): at tt the dC error has a mean of -0.052 fF, a standard deviation of 0.073 fF and a worst draw of -0.255 fF, and at ff, 85 C and 1.08 V, where the select network leaks most and the ramp current is lowest, -0.131 fF, 0.182 fF and -0.548 fF, against targets of 0.3 fF for the deviation and 1.5 fF for every draw (tt on commit 29a8f99, ff on fdd6314, which differ only in the model's DAC deck and in documents).
+`make mismatch` ran 30 fixed-seed draws of the whole front end at +50 fF with the extracted array (doc/mismatch.rst, commit 1790f13): at tt the dC error has a mean of -0.040 fF, a standard deviation of 0.101 fF and a worst draw of -0.287 fF, and at ff, 85 C and 1.08 V, where the select network leaks most and the ramp current is lowest, -0.094 fF, 0.176 fF and -0.364 fF, against targets of 0.3 fF for the deviation and 1.5 fF for every draw.
 Before the select network was changed, five draws at that crossing spread by 1.43 fF rms, because each deselected 3.3 um select leaked about 2 nA with its gate at its source and the paths differed under mismatch; with the deselected far nets at VREF during the ramp every off select sits below its source.
 
 ### Co-simulation
@@ -142,8 +142,8 @@ It took 33 min of CPU (user time of the command, part of it beside a CI run), ag
 
 ### Model and sequencer
 
-The model (doc/model.rst) predicts dC at tt within 0.08 fF of the transistors, and t0, t1 and t2 within 1.52 ns, from block runs at the corner; the times are all short by 1.3 to 1.5 ns, a part common to the phases.
-Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 0.9 fF at the three corners (`make model-sweep` on commit 4334b35).
+The model (doc/model.rst) predicts dC at tt within 0.07 fF of the transistors, and t0, t1 and t2 within 1.52 ns, from block runs at the corner; the times are all short by 1.3 to 1.5 ns, a part common to the phases.
+Over steps of -100 to +100 fF and codes 4 to 31 its dC error stays within 0.9 fF at the three corners (`make model-sweep` on commit 1790f13).
 The sequencer (doc/sequencer.rst) gates its registers with the kit's clock gate and is 209 cells after the stock flow, with 8.9 ns of setup slack at the slow corner, on STOP's 10 ns bound to its synchroniser; over one measurement it draws 9.1 uA (supply bench), against 25.2 uA ungated.
 
 Open items, and every part of the specification not yet built, are listed in `signoff/pending`, which `make check` prints.
@@ -167,7 +167,7 @@ D D D D D D D D D D D D D
 ```
 
 VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each bit's D and DB tracks run on Metal4 above a VDD plane on Metal3 and reach that bit's units on mirrored Metal5 straps, so that both lines of a bit couple alike to the bias lines.
-`signoff run signoff/dac_array.toml` (kind analog) on commit f7954bc, whose layout script is the present one, gives:
+`signoff run signoff/dac_array.toml` (kind analog) in the clean-clone CI run of commit 93c05fe gives:
 
 | Item | Result |
 |---|---|
@@ -176,7 +176,7 @@ VBP, VBPC and OUT run on straight Metal2 buses across every unit of a row. Each 
 | area | 12848 um2, 71.2 x 180.5 um |
 | wiring capacitance (extracted, capacitance only) | 964 fF in all; OUT 47 fF, VBP 474 fF, bit lines 9 to 70 fF |
 | bit-line coupling, worst \|C(D_k, X) - C(DB_k, X)\| for X = VBP, VBPC | 0.0016 fF (at most 0.05) |
-| dnl on the extracted array, worst of 20 samples at tt, ss_cold, ff_hot (capmeter configuration, CI run of 4334b35) | 0.027, 0.032, 0.025 LSB |
+| dnl on the extracted array, worst of 20 samples at tt, ss_cold, ff_hot (capmeter configuration, same run) | 0.035, 0.040, 0.031 LSB |
 | planted fault `dac_out_via_missing` (one bit-3 unit's Via1 to OUT left out) | caught by lvs |
 
 ## Sign-off
@@ -210,11 +210,11 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 `.ci/run` installs what it uses and calls `make tables`, `make layout` and `make check`.
 `python3 layout/plot_dac_array.py` redraws doc/dac_array.png after `make layout`.
 
-One co-simulated front-end run (three ramps) takes about 250 s of CPU on one thread at tt and 285 s at ff, 85 C and 1.08 V (`make mismatch`), about 2.5 times as long as with the two-segment DAC units, because the array now has 13 devices a unit.
-With the product's warm-up of 1024 cycles it took 33 min with the former units (`make frontend-full`, commit 586b407).
-The clean-clone `.ci/run` of commit 4334b35 took 80 min (4792 s) on 8 cores, with `make model-sweep` running beside it for its first 20 minutes, against 20.5 minutes for the former array and the 30 minutes that CI aims at.
-The front end's 45 runs (nominal, mismatch and the low-supply crossing) take most of it, and the switches bench at ss_cold took about 16 minutes without a node shunt, once for its rows and once for the `select_gates_narrow` fault; commit 28b9f2d adds the shunt, which takes that run to 104 s.
-`make crossings` took 9 min 46 s with seven runs at once, 25 min of CPU (PWL phases, before the sequencer).
+One co-simulated front-end run (three ramps) takes about 170 s of CPU on one thread at tt and 210 s at ff, 85 C and 1.08 V (`make mismatch` on commit 1790f13, 30 runs each), and about 220 s on average among the 45 runs of a CI run with eight at once.
+With the product's warm-up of 1024 cycles it took 33 min with the former two-segment units (`make frontend-full`, commit 586b407); the run now stops three cycles after DONE.
+The clean-clone `.ci/run` of commit 93c05fe took 28.6 min (1718 s) on 8 cores with nothing else running: 1623 s for the capmeter configuration's rows, 45 s for its faults and about 50 s for the rest, against the 30 minutes that CI aims at and 80 min for commit 4334b35.
+The front end's 45 runs (nominal, mismatch and the low-supply crossing) take 9937 s of the 12865 s that the rows' runs took one after another (each run's own time, one thread each); doc/design_notes.rst ("CI time with the nine-segment array") gives what brought the time down and what was tried and dropped.
+`make crossings` took 12.6 min with three runs at once beside `make mismatch`, 37 min of CPU (commit 1790f13).
 
 ## Layout of the repository
 
