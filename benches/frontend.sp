@@ -103,12 +103,11 @@ shell iverilog -g2012 -o frontend_cosim.vvp -Pfrontend_cosim.WARMUP=$&warmup_cs 
 * as in the benches without them, which saves about a sixth of the run's time.
 set xtrtol=7
 save v(ramp) v(start) v(stop) i(vdd) v(done) v(err) v(xdut.vbp) v(held)
-let vheld = vdd_cs/2
-stop when v(held) > $&vheld
+let vmid = vdd_cs/2
+stop when v(held) > $&vmid
 tran 0.5n $&tstop_cs
 
 * EDGES
-let vmid = vdd_cs/2
 meas tran start_rise0 when v(start)=$&vmid rise=1
 meas tran start_rise1 when v(start)=$&vmid rise=2
 meas tran start_rise2 when v(start)=$&vmid rise=3

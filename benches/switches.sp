@@ -68,7 +68,7 @@ vlkselx lkselx 0 0
 xlk vdd 0 vref lkramp lkref lkcx lkdum 0 lkselr lkselx switches
 
 .control
-save vdd ramp i(vmeter)
+save ramp i(vmeter)
 save i(vdum0) i(vref1) i(vcx2) i(vrst0) i(vac0) i(vac1) i(vac2) i(vacc)
 save i(vlkramp) @n.xlk.xrefsn.nsg13_lv_nmos[ids] @n.xlk.xrefsp.nsg13_lv_pmos[ids]
 save @n.xlk.xcxsn.nsg13_lv_nmos[ids] @n.xlk.xcxsp.nsg13_lv_pmos[ids]
