@@ -16,7 +16,7 @@ XD VSS D steer VDD sg13_lv_pmos w=1u l=0.2u      ; equal to XO so the steering n
 .ends dac_unit
 
 * A dummy has a unit's outline with each source strip's three gates drawn as one 30.6 um
-* gate over the 0.3 um gaps, so it holds six devices in place of thirteen. Every gate and
+* gate over the 0.3 um gaps, so it holds six devices in place of twelve. Every gate and
 * the left strip's top are on VDD and both pair drains on VSS, as in the layout.
 .subckt dac_dummy VDD VSS
 XS1 jump VDD VDD VDD sg13_lv_pmos w=0.6u l=30.6u    ; left strip, VDD to the jumper

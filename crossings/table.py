@@ -295,6 +295,8 @@ def tree_lines(runs):
 def write(runs):
     rows = spec_rows()
     cases = list(CASES)
+    plain = [bench for bench, options in BENCHES.items() if not options]
+    stepped = [bench for bench, options in BENCHES.items() if options]
     table, findings = [], []
     for bench in BENCHES:
         mine = {run.case: run for run in runs if run.bench == bench}
@@ -345,7 +347,7 @@ def write(runs):
         "Runs",
         "----",
         "",
-        "The benches are switches, drive, cmpdelay, startup, dac and noise as they stand, and frontend and farnets at a MEMS step of +50 fF (``--at cx_step=50f``).",
+        f"The benches are {', '.join(plain[:-1])} and {plain[-1]} as they stand, and {' and '.join(stepped)} at a MEMS step of +50 fF (``--at cx_step=50f``).",
         "Every bench runs once, at nominal devices (``--samples 0``), so the rows with mismatch samples are left out of the runs.",
         "Each run is one ``signoff sim`` on one core, with one ngspice thread and signoff's fixed seed.",
         "``make crossings`` calls crossings/run.sh, which keeps two runs going at once (CROSSING_JOBS) and then calls crossings/table.py to write this file.",
