@@ -295,7 +295,8 @@ def accuracy(entry, agreement, sweep_rows, corner, sigma):
 PINS = (
     ("VDD, VSS", "supply", "1.08 to 1.32 V, one supply for the analog blocks and the drivers"),
     ("REF", "analog", "external resistor to VSS, 338 kOhm for I_REF = 1.34 uA at tt"),
-    ("VREF", "analog in", "comparator threshold, 0.3 V"),
+    ("VREF", "analog in",
+     "comparator threshold, 0.3 V from a source of at most 1 kOhm, as simulated (1 kOhm with 10 pF at the pin)"),
     ("RAMP", "analog", "ramp node, where Cp (pad and wiring) is placed, never the MEMS routing or its matched copies"),
     ("CX", "analog", "MEMS electrode, whose other plate is at VSS, loaded by the routing to the MEMS"),
     ("REFTOP, DUMTOP", "analog", "far ends of the Cref and dummy select paths, each loaded with routing matched to the MEMS routing"),
@@ -377,7 +378,7 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
                  fmt(tt_draws["sigma_ff"], 3), "", fmt(ff_draws["sigma_ff"], 3), "frontend, draws"))
     rows.append(("DNL, worst of 20 samples (LSB)", "within 0.5", *(fmt(corners[c]["dnl"], 3) for c in CORNERS), "dac"))
     rows.append(("INL, worst of 20 samples (LSB)", "within 0.75", *(fmt(corners[c]["inl"], 3) for c in CORNERS), "dac"))
-    rows.append(("Comparator delay change, 0.6 to 1.0 V/us (ns)", "at most 3",
+    rows.append(("Comparator delay change, 0.6 to 1.0 V/us, timed from its own DC trip (ns)", "at most 3",
                  *(fmt(corners[c]["delay_change"]) for c in CORNERS), "cmpdelay, schematic"))
     rows.append(("Bias settling after power-up (us)", "at most 50",
                  *(fmt(corners[c]["startup"], 1) for c in CORNERS), "startup"))
@@ -389,7 +390,8 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add("")
     add("The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V,")
     add("85 C, passives bcs). The dC figures are at DAC code 20 (1.0 uA) with Cp = 1 pF and 100 fF of routing")
-    add("on each of CX, REFTOP and DUMTOP.")
+    add("on each of CX, REFTOP and DUMTOP. The comparator's offset, which cancels in the ratio, is left out")
+    add("of the delay change.")
     add("")
 
     add("Pins")
@@ -418,7 +420,9 @@ def document(data, label, sweep_label, sweep_rows, draws, draws_label):
     add("hardware a few millivolts above the threshold. The switches hold RAMP at VSS while RST is high and")
     add("close exactly one select path in every phase (the dummy path in phase 0). The deselected far nets")
     add("are held at VREF while RST is low, so that the off select gates sit below their sources and leak")
-    add("little, and at VSS while RST is high and while the IP is idle.")
+    add("little, and at VSS while RST is high and while the IP is idle. At every START VREF supplies the far")
+    add("nets a charge that differs by phase, so a reference behind a slow RC filter shifts dC and is not")
+    add("supported.")
     add("")
 
     add("Supply current")

@@ -320,6 +320,12 @@ findings changed the benches and the sign-off configuration.
        decision stage's noise at the decision stage's input (R28), and fails
        where it and the estimate differ by more than 25%.
      - ``make noise-check``; tests/test_noise_check.py
+   * - D1
+     - VREF's row named no source, and the delay-change row no time reference.
+     - minor
+     - The README and datasheet name VREF's simulated 1 kOhm source, exclude a
+       slow RC filter, and time the delay change from the comparator's own trip.
+     - README, datasheet
    * - L1
      - A layout slip leaves one unit's steering drain off OUT (a missing Via1
        under its OUT strap), so bit 3 carries seven units.

@@ -46,7 +46,7 @@ The stop is latched until START falls, because at ff, 1.08 V and 85 C leakage ca
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; one supply for analog and drivers |
 | REF | analog | external resistor to VSS; 338 kOhm sets I_REF = 1.34 uA at tt |
-| VREF | analog in | comparator threshold, 0.3 V; also charges the deselected far nets when RST falls |
+| VREF | analog in | comparator threshold, 0.3 V from a source of at most 1 kOhm, as simulated (1 kOhm with 10 pF at the pin); also charges the deselected far nets when RST falls, with a charge at every START that differs by phase, so a reference behind a slow RC filter shifts dC and is not supported |
 | RAMP | analog | ramp node; Cp (pad and wiring) is placed here |
 | CX | analog | MEMS electrode; the comb capacitor's other plate is at VSS |
 | REFTOP | analog | top plate of Cref; dummy routing matched to the MEMS routing on CX is placed here |
@@ -78,7 +78,7 @@ The datasheet (doc/datasheet.rst) carries the error budget, the noise with avera
 | bias start-up settling | at most 50 us | 28.0 | 34.0 | 22.9 | startup | extracted array |
 | DAC DNL, worst of 20 samples | within 0.5 LSB | 0.035 | 0.040 | 0.031 | dac | extracted array |
 | DAC INL, worst of 20 samples | within 0.75 LSB | 0.017 | 0.020 | 0.016 | dac | extracted array |
-| comparator delay change, 0.6 against 1.0 V/us | within 3 ns | 1.75 | 2.15 | 1.69 | cmpdelay | schematic |
+| comparator delay change, 0.6 against 1.0 V/us, timed from its own DC trip | within 3 ns | 1.75 | 2.15 | 1.69 | cmpdelay | schematic |
 | model less transistors, dC at +50 fF | within 1.5 fF | -0.070 | | | model | model; extracted array |
 | sequencer testbench failures | none | 0 | | | seqbench | RTL |
 | sequencer outputs unknown after reset | none | 0 | | | seqreset | RTL |
