@@ -213,7 +213,7 @@ The tools are ngspice 45, Icarus Verilog built with its libvvp library (for ngsp
 One co-simulated front-end run (three ramps) takes about 170 s of CPU on one thread at tt and 210 s at ff, 85 C and 1.08 V (`make mismatch` on commit 1790f13, 30 runs each), and about 220 s on average among the 45 runs of a CI run with eight at once.
 With the product's warm-up of 1024 cycles it took 33 min with the former two-segment units (`make frontend-full`, commit 586b407); the run now stops three cycles after DONE.
 The clean-clone `.ci/run` of commit 93c05fe took 28.6 min (1718 s) on 8 cores with nothing else running: 1623 s for the capmeter configuration's rows, 45 s for its faults and about 50 s for the rest, against the 30 minutes that CI aims at and 80 min for commit 4334b35; the clean-clone CI run of commit b94a38d gave the same figures, row for row, in 28.9 min (1731 s).
-The clean-clone CI run of commit 1dd2a25, whose benches are those of 93c05fe, gave the same figures in 50.1 min (3008 s, 379 min of user CPU) on 8 cores with nothing else running: 2846 s for the rows and 70 s for the faults, so the rows took 1.75 times as long on that machine.
+The clean-clone CI run of commit 1dd2a25, whose benches and cells are b94a38d's but for one comment, gave the same figures in 50.1 min (3008 s, 379 min of user CPU) on 8 cores with nothing else running: 2846 s for the rows and 70 s for the faults, so the rows took 1.75 times as long as in the run of 93c05fe.
 The front end's 45 runs (nominal, mismatch and the low-supply crossing) take 9937 s of the 12865 s that the rows' runs took one after another (each run's own time, one thread each); doc/design_notes.rst ("CI time with the nine-segment array") gives what brought the time down and what was tried and dropped.
 `make crossings` took 12.6 min with three runs at once beside `make mismatch`, 37 min of CPU (commit 1790f13).
 
